@@ -4,7 +4,7 @@ SIGNOFF_CONFIG := signoff/dapple_trip.toml
 BUILD := build
 IVERILOG ?= iverilog
 
-.PHONY: all deps rtl trip test signoff plots clean
+.PHONY: all deps rtl layout kit-rules trip test signoff plots clean
 
 all: rtl
 
@@ -17,6 +17,17 @@ $(BUILD)/rtl/dt_calibration_count%.vvp: rtl/dt_calibration.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s dt_calibration -Pdt_calibration.COUNT=$* -o $@ $<
 
+# drawn first stage, from the kit's PCells
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+LAYOUT_GDS := $(BUILD)/layout/dt_comparator.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/dt_comparator.py
+	mkdir -p $(@D)
+	klayout -zz -rd output=$@ -r layout/dt_comparator.py
+
 # Python packages that the benches and tests import
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -28,7 +39,7 @@ trip: deps rtl
 test: deps rtl
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(SIGNOFF_CONFIG)
 
 # datasheet plots from the last sign-off run's folders

@@ -6,13 +6,6 @@ xtail tail clkc vss vss sg13_lv_nmos w=8u l=0.13u  ; sets about 200 ps integrati
 xpre_p dip clkc vdd vdd sg13_lv_pmos w=1u l=0.13u  ; precharge within the 2 ns low phase
 xpre_n din clkc vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* wire estimates
-cw_dip dip vss 3f
-cw_din din vss 3f
-cw_tail tail vss 2f
-cw_inp inp vss 4f
-cw_inn inn vss 4f
-
 * unit 0
 xinv0n a0b a0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xinv0p a0b a0 vdd vdd sg13_lv_pmos w=1u l=0.13u

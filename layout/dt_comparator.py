@@ -1,0 +1,370 @@
+# DAPPLE-TRIP reconfigurable first stage (dt_comparator), drawn with klayout.db and the kit's SG13_dev PCells.
+# Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=FILE.gds -r layout/dt_comparator.py
+import pya
+
+# device sizes of circuits/dt_comparator.sp, in um
+UNIT_W, UNIT_L, UNIT_FINGERS = 2.0, 0.5, 2
+DRAIN_SWITCH_W = 1.0
+GATE_SWITCH_N_W, GATE_SWITCH_P_W = 1.0, 2.0
+INVERTER_N_W, INVERTER_P_W = 0.5, 1.0
+TAIL_W, TAIL_FINGERS = 8.0, 4
+PRECHARGE_W = 1.0
+L_MIN = 0.13
+
+# unit placement, top row then bottom row, left to right. Units 0 to 3 take inp in the reset word
+# 00001111, and each unit's image through the array centre is on the same side, so the word and its
+# complement share one centroid.
+TOP_ROW = (0, 4, 1, 5)
+BOTTOM_ROW = (6, 2, 7, 3)
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+    "metal3_pin": (30, 2),
+}
+
+output = globals().get("output", "build/layout/dt_comparator.gds")
+layout = pya.Layout()
+layout.dbu = 0.001
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def um(value):
+    return f"{value:.3f}u"
+
+
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def via1(cell, x, y, vertical=True):
+    # Metal1 pad 0.21 x 0.29 with the long side along the strip, Metal2 pad of minimum area
+    if vertical:
+        box(cell, "metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    else:
+        box(cell, "metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+    box(cell, "via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def metal2_pad(cell, x, y):
+    box(cell, "metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def via2(cell, x, y):
+    box(cell, "via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def via_stack(cell, x, y, vertical=True):
+    via1(cell, x, y, vertical)
+    metal2_pad(cell, x, y)
+    via2(cell, x, y)
+
+
+def poly_contact(cell, x, y, width=0.3):
+    box(cell, "poly", x - width / 2, y - 0.15, x + width / 2, y + 0.15)
+    box(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    box(cell, "metal1", x - 0.13, y - 0.08, x + 0.13, y + 0.08)
+
+
+def tie_contacts(cell, x1, x2, y):
+    count = int((x2 - x1 - 0.16) / 0.36) + 1
+    start = (x1 + x2) / 2 - (count - 1) * 0.18
+    for index in range(count):
+        box(cell, "cont", start + 0.36 * index - 0.08, y - 0.08, start + 0.36 * index + 0.08, y + 0.08)
+
+
+class Device:
+    """One PCell variant: its active box, source/drain strips and gates, in its own coordinates."""
+
+    cache = {}
+
+    def __init__(self, kind, width, length, fingers):
+        key = (kind, width, length, fingers)
+        if key not in Device.cache:
+            Device.cache[key] = layout.create_cell(kind, "SG13_dev", {"w": um(width), "l": um(length), "ng": fingers})
+        self.cell = Device.cache[key]
+        def shapes(name):
+            found = set()
+            for item in self.cell.begin_shapes_rec(layer[name]):
+                if item.shape().is_box() or item.shape().is_polygon():
+                    b = item.shape().dbbox().transformed(item.dtrans())
+                    found.add((round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)))
+            return sorted(found)
+        self.active = max((pya.DBox(*b) for b in shapes("activ")), key=lambda b: b.area())
+        self.strips = [pya.DBox(*b) for b in shapes("metal1") if b[3] - b[1] >= self.active.height() - 1e-6]
+        self.strips = sorted({(b.left, b.right): b for b in self.strips}.values(), key=lambda b: b.left)
+        self.gates = sorted({(b[0], b[2]): pya.DBox(*b) for b in shapes("poly")}.values(), key=lambda b: b.left)
+
+    def place(self, cell, x, y):
+        cell.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(x, y)))
+        moved = pya.DTrans(x, y)
+        return Placed(self.active.transformed(moved), [s.transformed(moved) for s in self.strips],
+                      [g.transformed(moved) for g in self.gates])
+
+
+class Placed:
+    def __init__(self, active, strips, gates):
+        self.active, self.strips, self.gates = active, strips, gates
+
+    def strip_x(self, index):
+        return self.strips[index].center().x
+
+    def gate_x(self, index):
+        return self.gates[index].center().x
+
+
+# devices
+unit = Device("nmos", UNIT_W, UNIT_L, UNIT_FINGERS)
+drain_switch = Device("nmos", 2 * DRAIN_SWITCH_W, L_MIN, 2)
+gate_switch_n = Device("nmos", 2 * GATE_SWITCH_N_W, L_MIN, 2)
+gate_switch_p = Device("pmos", 2 * GATE_SWITCH_P_W, L_MIN, 2)
+inverter_n = Device("nmos", INVERTER_N_W, L_MIN, 1)
+inverter_p = Device("pmos", INVERTER_P_W, L_MIN, 1)
+tail = Device("nmos", TAIL_W, L_MIN, TAIL_FINGERS)
+precharge = Device("pmos", 2 * PRECHARGE_W, L_MIN, 2)
+
+# unit column, in the top row's orientation: y = 0 is the array's centre line
+stack_width = drain_switch.active.width()
+middle = stack_width / 2
+unit_finger = UNIT_W / UNIT_FINGERS
+y_unit = 0.8
+unit_top = y_unit + unit_finger
+y_switch = unit_top + 0.56
+switch_top = y_switch + DRAIN_SWITCH_W
+y_gate_n = switch_top + 0.30
+gate_n_top = y_gate_n + GATE_SWITCH_N_W
+y_gate_p = gate_n_top + 0.62
+gate_p_top = y_gate_p + GATE_SWITCH_P_W
+y_tie_n = gate_p_top + 1.32
+well_top = gate_p_top + 1.76
+
+x_unit = middle - unit.active.width() / 2
+x_inverter = max(stack_width + 0.23, x_unit + unit.strips[-1].right + 0.105 + 0.18 - inverter_n.strips[-1].left)
+x_jog = x_inverter + inverter_p.strips[-1].left + 0.14
+cell_left = x_unit - 0.11
+cell_right = x_jog + 0.16 + 0.09
+cell_width = cell_right - cell_left
+
+tracks = {
+    "tail": y_unit + unit_finger / 2,
+    "dip": y_switch + 0.2, "din": switch_top - 0.2,
+    "inp_n": y_gate_n + 0.2, "inn_n": gate_n_top - 0.2,
+    "inn_p": y_gate_p + 0.2, "inp_p": gate_p_top - 0.2,
+}
+
+# trunks beside the array, inner to outer; each has its mirror image on the other side
+dummy_right = x_unit + unit.strips[-1].right + 0.34
+array_half = 2 * cell_width - cell_left + dummy_right
+trunk_names = ("dip", "inp", "tail", "clkc", "vdd", "vss")
+trunk = {name: array_half + 0.6 + 0.5 * index for index, name in enumerate(trunk_names)}
+block_half = trunk["vss"] + 0.4
+
+# tail below the bottom row, precharge above the top row
+y_tail_top = -well_top - 0.31
+y_tail = y_tail_top - TAIL_W / TAIL_FINGERS
+y_tie_bottom = y_tail - 0.6
+y_precharge = gate_p_top + 2.2
+precharge_top = y_precharge + PRECHARGE_W
+edge = max(precharge_top + 1.0, -(y_tie_bottom - 0.5))
+
+
+def unit_column(name, dummy=False):
+    cell = layout.create_cell(name)
+    device = unit.place(cell, x_unit, y_unit)
+
+    # unit gates joined below, toward the centre tie
+    bar_bottom, bar_top = y_unit - 0.40, y_unit - 0.18
+    for gate in device.gates:
+        box(cell, "poly", gate.left, y_unit - 0.41, gate.right, gate.bottom)
+        poly_contact(cell, gate.center().x, y_unit - 0.26, max(0.3, gate.width()))
+    box(cell, "metal1", device.gate_x(0) - 0.13, bar_bottom, device.gate_x(-1) + 0.13, bar_top)
+
+    if dummy:
+        # gate, source and drain on vss
+        box(cell, "metal1", middle - 0.08, 0, middle + 0.08, bar_top)
+        outer = device.strips[-1].right + 0.18
+        for strip in device.strips:
+            box(cell, "metal1", strip.left, strip.top, strip.right, unit_top + 0.38)
+        box(cell, "metal1", device.strips[0].left, unit_top + 0.22, outer + 0.16, unit_top + 0.38)
+        box(cell, "metal1", outer, 0, outer + 0.16, unit_top + 0.38)
+        return cell
+
+    # unit: tail on the outer strips, d on the middle one
+    for strip in (device.strips[0], device.strips[-1]):
+        via1(cell, strip.center().x, tracks["tail"])
+    via_stack(cell, middle, y_unit - 0.29, vertical=False)
+
+    # drain switches: dip | a | d | ab | din
+    switch = drain_switch.place(cell, 0, y_switch)
+    via1(cell, switch.strip_x(0), tracks["dip"])
+    via1(cell, switch.strip_x(2), tracks["din"])
+    box(cell, "metal1", middle - 0.08, unit_top, middle + 0.08, y_switch)
+
+    # gate switches: inp | a | g | ab | inn below, inn | a | g | ab | inp in the well
+    gate_n = gate_switch_n.place(cell, 0, y_gate_n)
+    gate_p = gate_switch_p.place(cell, 0, y_gate_p)
+    via1(cell, gate_n.strip_x(0), tracks["inp_n"])
+    via1(cell, gate_n.strip_x(2), tracks["inn_n"])
+    via1(cell, gate_p.strip_x(0), tracks["inn_p"])
+    via1(cell, gate_p.strip_x(2), tracks["inp_p"])
+    box(cell, "metal1", middle - 0.08, gate_n_top, middle + 0.08, y_gate_p)
+    g_via = (y_gate_p + gate_p_top) / 2
+    via_stack(cell, middle, g_via)
+    box(cell, "metal3", middle - 0.1, y_unit - 0.29 - 0.15, middle + 0.1, g_via + 0.15)
+
+    # a and ab run in poly through all three switch pairs
+    for gate in switch.gates:
+        box(cell, "poly", gate.left, switch.active.top, gate.right, y_gate_p)
+    a_x, ab_x = switch.gate_x(0), switch.gate_x(1)
+    box(cell, "poly", a_x - 0.065, gate_p_top, a_x + 0.065, gate_p_top + 0.6)
+    box(cell, "poly", ab_x - 0.065, gate_p_top, ab_x + 0.065, gate_p_top + 0.26)
+    poly_contact(cell, a_x, gate_p_top + 0.6)
+    poly_contact(cell, ab_x, gate_p_top + 0.26)
+
+    # local inverter beside the gate switches
+    inv_n = inverter_n.place(cell, x_inverter, gate_n_top - INVERTER_N_W)
+    inv_p = inverter_p.place(cell, x_inverter, gate_p_top - INVERTER_P_W)
+    inv_x = inv_n.gate_x(0)
+    box(cell, "poly", inv_x - 0.065, inv_n.active.top, inv_x + 0.065, inv_p.active.bottom)
+    box(cell, "poly", inv_x - 0.065, gate_p_top, inv_x + 0.065, gate_p_top + 0.6)
+    poly_contact(cell, inv_x, gate_p_top + 0.6)
+    drain = inv_n.strips[0]
+    box(cell, "metal1", drain.left, inv_n.active.bottom, drain.right, gate_p_top + 0.34)
+    box(cell, "metal1", ab_x - 0.13, gate_p_top + 0.18, drain.right, gate_p_top + 0.34)
+    box(cell, "metal1", a_x - 0.13, gate_p_top + 0.52, inv_x + 0.13, gate_p_top + 0.68)
+    source_n, source_p = inv_n.strips[-1], inv_p.strips[-1]
+    box(cell, "metal1", source_n.left, 0, source_n.right, inv_n.active.top)
+    box(cell, "metal1", source_p.left, gate_p_top - 0.38, x_jog + 0.16, gate_p_top)
+    box(cell, "metal1", x_jog, gate_p_top - 0.38, x_jog + 0.16, y_tie_n + 0.15)
+
+    # a out to the block edge on Metal3
+    box(cell, "metal1", a_x - 0.145, gate_p_top + 0.52, a_x + 0.145, gate_p_top + 0.73)
+    box(cell, "via1", a_x - 0.095, gate_p_top + 0.53, a_x + 0.095, gate_p_top + 0.72)
+    metal2_pad(cell, a_x, gate_p_top + 0.625)
+    via2(cell, a_x, gate_p_top + 0.625)
+    box(cell, "metal3", a_x - 0.1, gate_p_top + 0.625 - 0.15, a_x + 0.1, edge)
+
+    for y in tracks.values():
+        box(cell, "metal2", cell_left, y - 0.1, cell_right, y + 0.1)
+    return cell
+
+
+def row():
+    cell = layout.create_cell("dt_comparator_row")
+    column, dummy = unit_column("dt_comparator_unit"), unit_column("dt_comparator_dummy", dummy=True)
+    flip = pya.DTrans.M90
+    places = [(column, pya.DTrans(-cell_right - cell_width, 0)), (column, pya.DTrans(-cell_right, 0)),
+              (column, pya.DTrans(flip, cell_right, 0)), (column, pya.DTrans(flip, cell_right + cell_width, 0)),
+              (dummy, pya.DTrans(flip, -2 * cell_width + cell_left, 0)), (dummy, pya.DTrans(2 * cell_width - cell_left, 0))]
+    for child, where in places:
+        cell.insert(pya.DCellInstArray(child.cell_index(), where))
+
+    # buses to their trunks on both sides
+    ends = {"tail": trunk["tail"], "dip": trunk["dip"], "din": trunk["dip"], "inp_n": trunk["inp"],
+            "inn_n": trunk["inp"], "inn_p": trunk["inp"], "inp_p": trunk["inp"]}
+    for name, y in tracks.items():
+        box(cell, "metal2", -ends[name] - 0.15, y - 0.1, ends[name] + 0.15, y + 0.1)
+        sides = {"tail": (-1, 1), "dip": (-1,), "din": (1,), "inp_n": (-1,), "inp_p": (-1,), "inn_n": (1,), "inn_p": (1,)}
+        for side in sides[name]:
+            via2(cell, side * ends[name], y)
+
+    # well, p+ implant over the PMOS, well tie
+    box(cell, "nwell", -array_half, y_gate_p - 0.31, array_half, well_top)
+    box(cell, "psd", -2 * cell_width, y_gate_p - 0.3, 2 * cell_width, gate_p_top + 0.3)
+    box(cell, "activ", -array_half + 0.3, y_tie_n - 0.2, array_half - 0.3, y_tie_n + 0.2)
+    tie_contacts(cell, -array_half + 0.3, array_half - 0.3, y_tie_n)
+    box(cell, "metal1", -trunk["vdd"] - 0.2, y_tie_n - 0.15, trunk["vdd"] + 0.2, y_tie_n + 0.15)
+    for side in (-1, 1):
+        via_stack(cell, side * trunk["vdd"], y_tie_n)
+    return cell
+
+
+top = layout.create_cell("dt_comparator")
+row_cell = row()
+top.insert(pya.DCellInstArray(row_cell.cell_index(), pya.DTrans()))
+top.insert(pya.DCellInstArray(row_cell.cell_index(), pya.DTrans(pya.DTrans.M0, 0, 0)))
+
+# centre substrate tie, shared by both rows
+box(top, "activ", -array_half, -0.2, array_half, 0.2)
+box(top, "psd", -array_half - 0.03, -0.23, array_half + 0.03, 0.23)
+tie_contacts(top, -array_half, array_half, 0)
+box(top, "metal1", -trunk["vss"] - 0.2, -0.15, trunk["vss"] + 0.2, 0.15)
+for side in (-1, 1):
+    via_stack(top, side * trunk["vss"], 0)
+
+# tail: drains to the tail bus, sources down to the bottom tie, gates to clkc
+device = tail.place(top, -tail.active.width() / 2, y_tail)
+for gate in device.gates:
+    box(top, "poly", gate.left, gate.top - 0.01, gate.right, y_tail_top + 0.26)
+    poly_contact(top, gate.center().x, y_tail_top + 0.26)
+clock_bottom = y_tail_top + 0.285
+box(top, "metal1", device.gate_x(0) - 0.13, y_tail_top + 0.18, device.gate_x(-1) + 0.13, y_tail_top + 0.39)
+box(top, "via1", -0.095, clock_bottom - 0.095, 0.095, clock_bottom + 0.095)
+box(top, "metal2", -trunk["clkc"] - 0.15, clock_bottom - 0.1, trunk["clkc"] + 0.15, clock_bottom + 0.1)
+tail_bottom = y_tail + TAIL_W / TAIL_FINGERS / 2
+box(top, "metal2", -trunk["tail"] - 0.15, tail_bottom - 0.1, trunk["tail"] + 0.15, tail_bottom + 0.1)
+for index, strip in enumerate(device.strips):
+    if index % 2:
+        via1(top, strip.center().x, tail_bottom)
+    else:
+        box(top, "metal1", strip.left, y_tie_bottom, strip.right, strip.bottom)
+box(top, "activ", -array_half, y_tie_bottom - 0.2, array_half, y_tie_bottom + 0.2)
+box(top, "psd", -array_half - 0.03, y_tie_bottom - 0.23, array_half + 0.03, y_tie_bottom + 0.23)
+tie_contacts(top, -array_half, array_half, y_tie_bottom)
+box(top, "metal1", -trunk["vss"] - 0.2, y_tie_bottom - 0.15, trunk["vss"] + 0.2, y_tie_bottom + 0.15)
+for side in (-1, 1):
+    via_stack(top, side * trunk["vss"], y_tie_bottom)
+
+# precharge: dip | clkc | vdd | clkc | din, in the top row's well
+device = precharge.place(top, -precharge.active.width() / 2, y_precharge)
+clock_top = precharge_top + 0.285
+for gate in device.gates:
+    box(top, "poly", gate.left, gate.bottom + 0.01, gate.right, precharge_top + 0.26)
+    poly_contact(top, gate.center().x, precharge_top + 0.26)
+box(top, "metal1", device.gate_x(0) - 0.13, precharge_top + 0.18, device.gate_x(-1) + 0.13, precharge_top + 0.39)
+box(top, "via1", -0.095, clock_top - 0.095, 0.095, clock_top + 0.095)
+box(top, "metal2", -trunk["clkc"] - 0.15, clock_top - 0.1, trunk["clkc"] + 0.15, clock_top + 0.1)
+middle_strip = device.strips[1]
+box(top, "metal1", middle_strip.left, y_tie_n, middle_strip.right, middle_strip.bottom)
+dip_top = y_precharge + PRECHARGE_W / 2
+for side, strip in ((-1, device.strips[0]), (1, device.strips[-1])):
+    via1(top, strip.center().x, dip_top)
+    far = side * (trunk["dip"] + 0.15)
+    box(top, "metal2", strip.center().x - side * 0.15, dip_top - 0.1, far, dip_top + 0.1)
+box(top, "nwell", -1.5, well_top - 0.1, 1.5, precharge_top + 0.31)
+
+# trunks on Metal3, mirrored left and right
+spans = {"dip": (-tracks["din"], dip_top), "inp": (-tracks["inp_p"], tracks["inp_p"]),
+         "tail": (tail_bottom, tracks["tail"]), "clkc": (clock_bottom, clock_top),
+         "vdd": (-y_tie_n, y_tie_n), "vss": (y_tie_bottom, 0)}
+for name, (low, high) in spans.items():
+    for side in (-1, 1):
+        box(top, "metal3", side * trunk[name] - 0.1, low - 0.15, side * trunk[name] + 0.1, high + 0.15)
+for side in (-1, 1):
+    via2(top, side * trunk["tail"], tail_bottom)
+    via2(top, side * trunk["clkc"], clock_bottom)
+    via2(top, side * trunk["clkc"], clock_top)
+    via2(top, side * trunk["dip"], dip_top)
+
+# port labels on Metal3
+def label(name, x, y):
+    box(top, "metal3_pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    top.shapes(layer["metal3_pin"]).insert(pya.DText(name, pya.DTrans(x, y)))
+
+
+a_x = drain_switch.gates[0].center().x
+columns = (-cell_right - cell_width + a_x, -cell_right + a_x, cell_right - a_x, cell_right + cell_width - a_x)
+for column_x, upper, lower in zip(columns, TOP_ROW, BOTTOM_ROW):
+    label(f"a{upper}", column_x, edge - 0.15)
+    label(f"a{lower}", column_x, -edge + 0.15)
+label("dip", -trunk["dip"], dip_top)
+label("din", trunk["dip"], dip_top)
+label("inp", -trunk["inp"], 0)
+label("inn", trunk["inp"], 0)
+label("clkc", -trunk["clkc"], clock_top)
+label("vdd", -trunk["vdd"], 0)
+label("vss", -trunk["vss"], 0)
+
+layout.write(output)
+bbox = top.dbbox()
+print(f"dt_comparator: {bbox.width():.2f} x {bbox.height():.2f} um, written to {output}")
