@@ -145,12 +145,17 @@ cell_left = x_unit - 0.11
 cell_right = x_jog + 0.16 + 0.09
 cell_width = cell_right - cell_left
 
+# Metal2 tracks and their nets. The bottom row is the top row with dip and din, inp and inn, and a and
+# ab exchanged, so each of these pairs sees the same neighbours and the same share of near-inverter strips.
 tracks = {
     "tail": y_unit + unit_finger / 2,
-    "dip": y_switch + 0.2, "din": switch_top - 0.2,
-    "inp_n": y_gate_n + 0.2, "inn_n": gate_n_top - 0.2,
-    "inn_p": y_gate_p + 0.2, "inp_p": gate_p_top - 0.2,
+    "switch_low": y_switch + 0.2, "switch_high": switch_top - 0.2,
+    "gate_n_low": y_gate_n + 0.2, "gate_n_high": gate_n_top - 0.2,
+    "gate_p_low": y_gate_p + 0.2, "gate_p_high": gate_p_top - 0.2,
 }
+track_nets = {"tail": "tail", "switch_low": "dip", "switch_high": "din", "gate_n_low": "inp",
+              "gate_n_high": "inn", "gate_p_low": "inn", "gate_p_high": "inp"}
+exchange = {"dip": "din", "din": "dip", "inp": "inn", "inn": "inp", "tail": "tail"}
 
 # trunks beside the array, inner to outer; each has its mirror image on the other side
 dummy_right = x_unit + unit.strips[-1].right + 0.34
@@ -168,7 +173,7 @@ precharge_top = y_precharge + PRECHARGE_W
 edge = max(precharge_top + 1.0, -(y_tie_bottom - 0.5))
 
 
-def unit_column(name, dummy=False):
+def unit_column(name, dummy=False, swapped=False):
     cell = layout.create_cell(name)
     device = unit.place(cell, x_unit, y_unit)
 
@@ -196,17 +201,17 @@ def unit_column(name, dummy=False):
 
     # drain switches: dip | a | d | ab | din
     switch = drain_switch.place(cell, 0, y_switch)
-    via1(cell, switch.strip_x(0), tracks["dip"])
-    via1(cell, switch.strip_x(2), tracks["din"])
+    via1(cell, switch.strip_x(0), tracks["switch_low"])
+    via1(cell, switch.strip_x(2), tracks["switch_high"])
     box(cell, "metal1", middle - 0.08, unit_top, middle + 0.08, y_switch)
 
     # gate switches: inp | a | g | ab | inn below, inn | a | g | ab | inp in the well
     gate_n = gate_switch_n.place(cell, 0, y_gate_n)
     gate_p = gate_switch_p.place(cell, 0, y_gate_p)
-    via1(cell, gate_n.strip_x(0), tracks["inp_n"])
-    via1(cell, gate_n.strip_x(2), tracks["inn_n"])
-    via1(cell, gate_p.strip_x(0), tracks["inn_p"])
-    via1(cell, gate_p.strip_x(2), tracks["inp_p"])
+    via1(cell, gate_n.strip_x(0), tracks["gate_n_low"])
+    via1(cell, gate_n.strip_x(2), tracks["gate_n_high"])
+    via1(cell, gate_p.strip_x(0), tracks["gate_p_low"])
+    via1(cell, gate_p.strip_x(2), tracks["gate_p_high"])
     box(cell, "metal1", middle - 0.08, gate_n_top, middle + 0.08, y_gate_p)
     g_via = (y_gate_p + gate_p_top) / 2
     via_stack(cell, middle, g_via)
@@ -215,7 +220,9 @@ def unit_column(name, dummy=False):
     # a and ab run in poly through all three switch pairs
     for gate in switch.gates:
         box(cell, "poly", gate.left, switch.active.top, gate.right, y_gate_p)
-    a_x, ab_x = switch.gate_x(0), switch.gate_x(1)
+    a_x, ab_x = switch.gate_x(1), switch.gate_x(0)
+    if not swapped:
+        a_x, ab_x = ab_x, a_x
     box(cell, "poly", a_x - 0.065, gate_p_top, a_x + 0.065, gate_p_top + 0.6)
     box(cell, "poly", ab_x - 0.065, gate_p_top, ab_x + 0.065, gate_p_top + 0.26)
     poly_contact(cell, a_x, gate_p_top + 0.6)
@@ -249,9 +256,9 @@ def unit_column(name, dummy=False):
     return cell
 
 
-def row():
-    cell = layout.create_cell("dt_comparator_row")
-    column, dummy = unit_column("dt_comparator_unit"), unit_column("dt_comparator_dummy", dummy=True)
+def row(name, dummy, swapped=False):
+    cell = layout.create_cell(name)
+    column = unit_column(name + "_unit", swapped=swapped)
     flip = pya.DTrans.M90
     places = [(column, pya.DTrans(-cell_right - cell_width, 0)), (column, pya.DTrans(-cell_right, 0)),
               (column, pya.DTrans(flip, cell_right, 0)), (column, pya.DTrans(flip, cell_right + cell_width, 0)),
@@ -260,13 +267,14 @@ def row():
         cell.insert(pya.DCellInstArray(child.cell_index(), where))
 
     # buses to their trunks on both sides
-    ends = {"tail": trunk["tail"], "dip": trunk["dip"], "din": trunk["dip"], "inp_n": trunk["inp"],
-            "inn_n": trunk["inp"], "inn_p": trunk["inp"], "inp_p": trunk["inp"]}
-    for name, y in tracks.items():
-        box(cell, "metal2", -ends[name] - 0.15, y - 0.1, ends[name] + 0.15, y + 0.1)
-        sides = {"tail": (-1, 1), "dip": (-1,), "din": (1,), "inp_n": (-1,), "inp_p": (-1,), "inn_n": (1,), "inn_p": (1,)}
-        for side in sides[name]:
-            via2(cell, side * ends[name], y)
+    ends = {"tail": (trunk["tail"], (-1, 1)), "dip": (trunk["dip"], (-1,)), "din": (trunk["dip"], (1,)),
+            "inp": (trunk["inp"], (-1,)), "inn": (trunk["inp"], (1,))}
+    for slot, y in tracks.items():
+        net = exchange[track_nets[slot]] if swapped else track_nets[slot]
+        end, sides = ends[net]
+        box(cell, "metal2", -end - 0.15, y - 0.1, end + 0.15, y + 0.1)
+        for side in sides:
+            via2(cell, side * end, y)
 
     # well, p+ implant over the PMOS, well tie
     box(cell, "nwell", -array_half, y_gate_p - 0.31, array_half, well_top)
@@ -280,9 +288,10 @@ def row():
 
 
 top = layout.create_cell("dt_comparator")
-row_cell = row()
-top.insert(pya.DCellInstArray(row_cell.cell_index(), pya.DTrans()))
-top.insert(pya.DCellInstArray(row_cell.cell_index(), pya.DTrans(pya.DTrans.M0, 0, 0)))
+dummy_cell = unit_column("dt_comparator_dummy", dummy=True)
+upper_row, lower_row = row("dt_comparator_top", dummy_cell), row("dt_comparator_bottom", dummy_cell, swapped=True)
+top.insert(pya.DCellInstArray(upper_row.cell_index(), pya.DTrans()))
+top.insert(pya.DCellInstArray(lower_row.cell_index(), pya.DTrans(pya.DTrans.M0, 0, 0)))
 
 # centre substrate tie, shared by both rows
 box(top, "activ", -array_half, -0.2, array_half, 0.2)
@@ -334,7 +343,7 @@ for side, strip in ((-1, device.strips[0]), (1, device.strips[-1])):
 box(top, "nwell", -1.5, well_top - 0.1, 1.5, precharge_top + 0.31)
 
 # trunks on Metal3, mirrored left and right
-spans = {"dip": (-tracks["din"], dip_top), "inp": (-tracks["inp_p"], tracks["inp_p"]),
+spans = {"dip": (-tracks["switch_high"], dip_top), "inp": (-tracks["gate_p_high"], tracks["gate_p_high"]),
          "tail": (tail_bottom, tracks["tail"]), "clkc": (clock_bottom, clock_top),
          "vdd": (-y_tie_n, y_tie_n), "vss": (y_tie_bottom, 0)}
 for name, (low, high) in spans.items():
@@ -352,11 +361,14 @@ def label(name, x, y):
     top.shapes(layer["metal3_pin"]).insert(pya.DText(name, pya.DTrans(x, y)))
 
 
-a_x = drain_switch.gates[0].center().x
-columns = (-cell_right - cell_width + a_x, -cell_right + a_x, cell_right - a_x, cell_right + cell_width - a_x)
-for column_x, upper, lower in zip(columns, TOP_ROW, BOTTOM_ROW):
-    label(f"a{upper}", column_x, edge - 0.15)
-    label(f"a{lower}", column_x, -edge + 0.15)
+def columns(a_x):
+    return (-cell_right - cell_width + a_x, -cell_right + a_x, cell_right - a_x, cell_right + cell_width - a_x)
+
+
+for x, unit_index in zip(columns(drain_switch.gates[0].center().x), TOP_ROW):
+    label(f"a{unit_index}", x, edge - 0.15)
+for x, unit_index in zip(columns(drain_switch.gates[1].center().x), BOTTOM_ROW):
+    label(f"a{unit_index}", x, -edge + 0.15)
 label("dip", -trunk["dip"], dip_top)
 label("din", trunk["dip"], dip_top)
 label("inp", -trunk["inp"], 0)
