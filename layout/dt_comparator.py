@@ -145,8 +145,9 @@ cell_left = x_unit - 0.11
 cell_right = x_jog + 0.16 + 0.09
 cell_width = cell_right - cell_left
 
-# Metal2 tracks and their nets. The bottom row is the top row with dip and din, inp and inn, and a and
-# ab exchanged, so each of these pairs sees the same neighbours and the same share of near-inverter strips.
+# Metal2 tracks and their nets in the left half. The right half is its mirror image with dip and din,
+# inp and inn, and a and ab exchanged, so each pair sees the same neighbours on its own side; the pairs
+# of tracks cross over at the centre.
 tracks = {
     "tail": y_unit + unit_finger / 2,
     "switch_low": y_switch + 0.2, "switch_high": switch_top - 0.2,
@@ -160,7 +161,7 @@ exchange = {"dip": "din", "din": "dip", "inp": "inn", "inn": "inp", "tail": "tai
 # trunks beside the array, inner to outer; each has its mirror image on the other side
 dummy_right = x_unit + unit.strips[-1].right + 0.34
 array_half = 2 * cell_width - cell_left + dummy_right
-trunk_names = ("dip", "inp", "tail", "clkc", "vdd", "vss")
+trunk_names = ("dip", "tail", "inp", "clkc", "vdd", "vss")
 trunk = {name: array_half + 0.6 + 0.5 * index for index, name in enumerate(trunk_names)}
 block_half = trunk["vss"] + 0.4
 
@@ -251,30 +252,45 @@ def unit_column(name, dummy=False, swapped=False):
     via2(cell, a_x, gate_p_top + 0.625)
     box(cell, "metal3", a_x - 0.1, gate_p_top + 0.625 - 0.15, a_x + 0.1, edge)
 
-    for y in tracks.values():
-        box(cell, "metal2", cell_left, y - 0.1, cell_right, y + 0.1)
     return cell
 
 
-def row(name, dummy, swapped=False):
+def crossover(cell, low, high, end):
+    # the low track's net climbs on Metal3 to the high track of the right half, the high track's net
+    # steps down on Metal2 to the low track
+    box(cell, "metal2", -end, low - 0.1, -0.555, low + 0.1)
+    via2(cell, -0.7, low)
+    box(cell, "metal3", -0.85, low - 0.1, 0.8, low + 0.1)
+    box(cell, "metal3", 0.6, low - 0.1, 0.8, high + 0.15)
+    via2(cell, 0.7, high)
+    box(cell, "metal2", 0.555, high - 0.1, end, high + 0.1)
+    box(cell, "metal2", -end, high - 0.1, -0.1, high + 0.1)
+    box(cell, "metal2", -0.3, low - 0.1, -0.1, high + 0.1)
+    box(cell, "metal2", -0.3, low - 0.1, end, low + 0.1)
+
+
+def row(name, dummy):
     cell = layout.create_cell(name)
-    column = unit_column(name + "_unit", swapped=swapped)
+    normal, exchanged = unit_column(name + "_unit"), unit_column(name + "_unit_exchanged", swapped=True)
     flip = pya.DTrans.M90
-    places = [(column, pya.DTrans(-cell_right - cell_width, 0)), (column, pya.DTrans(-cell_right, 0)),
-              (column, pya.DTrans(flip, cell_right, 0)), (column, pya.DTrans(flip, cell_right + cell_width, 0)),
+    places = [(normal, pya.DTrans(-cell_right - cell_width, 0)), (normal, pya.DTrans(-cell_right, 0)),
+              (exchanged, pya.DTrans(flip, cell_right, 0)), (exchanged, pya.DTrans(flip, cell_right + cell_width, 0)),
               (dummy, pya.DTrans(flip, -2 * cell_width + cell_left, 0)), (dummy, pya.DTrans(2 * cell_width - cell_left, 0))]
     for child, where in places:
         cell.insert(pya.DCellInstArray(child.cell_index(), where))
 
-    # buses to their trunks on both sides
-    ends = {"tail": (trunk["tail"], (-1, 1)), "dip": (trunk["dip"], (-1,)), "din": (trunk["dip"], (1,)),
-            "inp": (trunk["inp"], (-1,)), "inn": (trunk["inp"], (1,))}
-    for slot, y in tracks.items():
-        net = exchange[track_nets[slot]] if swapped else track_nets[slot]
-        end, sides = ends[net]
-        box(cell, "metal2", -end - 0.15, y - 0.1, end + 0.15, y + 0.1)
-        for side in sides:
-            via2(cell, side * end, y)
+    # tail bus straight across, the other pairs cross over at the centre
+    end = trunk["tail"] + 0.15
+    box(cell, "metal2", -end, tracks["tail"] - 0.1, end, tracks["tail"] + 0.1)
+    for side in (-1, 1):
+        via2(cell, side * trunk["tail"], tracks["tail"])
+    for low, high, outer in (("switch_low", "switch_high", "dip"), ("gate_n_low", "gate_n_high", "inp"),
+                             ("gate_p_low", "gate_p_high", "inp")):
+        crossover(cell, tracks[low], tracks[high], trunk[outer] + 0.15)
+        for slot in (low, high):
+            if track_nets[slot] in trunk:
+                via2(cell, -trunk[track_nets[slot]], tracks[slot])
+                via2(cell, trunk[track_nets[slot]], tracks[slot])
 
     # well, p+ implant over the PMOS, well tie
     box(cell, "nwell", -array_half, y_gate_p - 0.31, array_half, well_top)
@@ -289,9 +305,9 @@ def row(name, dummy, swapped=False):
 
 top = layout.create_cell("dt_comparator")
 dummy_cell = unit_column("dt_comparator_dummy", dummy=True)
-upper_row, lower_row = row("dt_comparator_top", dummy_cell), row("dt_comparator_bottom", dummy_cell, swapped=True)
-top.insert(pya.DCellInstArray(upper_row.cell_index(), pya.DTrans()))
-top.insert(pya.DCellInstArray(lower_row.cell_index(), pya.DTrans(pya.DTrans.M0, 0, 0)))
+row_cell = row("dt_comparator_row", dummy_cell)
+top.insert(pya.DCellInstArray(row_cell.cell_index(), pya.DTrans()))
+top.insert(pya.DCellInstArray(row_cell.cell_index(), pya.DTrans(pya.DTrans.M0, 0, 0)))
 
 # centre substrate tie, shared by both rows
 box(top, "activ", -array_half, -0.2, array_half, 0.2)
@@ -343,7 +359,7 @@ for side, strip in ((-1, device.strips[0]), (1, device.strips[-1])):
 box(top, "nwell", -1.5, well_top - 0.1, 1.5, precharge_top + 0.31)
 
 # trunks on Metal3, mirrored left and right
-spans = {"dip": (-tracks["switch_high"], dip_top), "inp": (-tracks["gate_p_high"], tracks["gate_p_high"]),
+spans = {"dip": (-tracks["switch_low"], dip_top), "inp": (-tracks["gate_p_high"], tracks["gate_p_high"]),
          "tail": (tail_bottom, tracks["tail"]), "clkc": (clock_bottom, clock_top),
          "vdd": (-y_tie_n, y_tie_n), "vss": (y_tie_bottom, 0)}
 for name, (low, high) in spans.items():
@@ -361,14 +377,11 @@ def label(name, x, y):
     top.shapes(layer["metal3_pin"]).insert(pya.DText(name, pya.DTrans(x, y)))
 
 
-def columns(a_x):
-    return (-cell_right - cell_width + a_x, -cell_right + a_x, cell_right - a_x, cell_right + cell_width - a_x)
-
-
-for x, unit_index in zip(columns(drain_switch.gates[0].center().x), TOP_ROW):
-    label(f"a{unit_index}", x, edge - 0.15)
-for x, unit_index in zip(columns(drain_switch.gates[1].center().x), BOTTOM_ROW):
-    label(f"a{unit_index}", x, -edge + 0.15)
+left_a, right_a = drain_switch.gates[0].center().x, drain_switch.gates[1].center().x
+columns = (-cell_right - cell_width + left_a, -cell_right + left_a, cell_right - right_a, cell_right + cell_width - right_a)
+for x, upper, lower in zip(columns, TOP_ROW, BOTTOM_ROW):
+    label(f"a{upper}", x, edge - 0.15)
+    label(f"a{lower}", x, -edge + 0.15)
 label("dip", -trunk["dip"], dip_top)
 label("din", trunk["dip"], dip_top)
 label("inp", -trunk["inp"], 0)
