@@ -78,7 +78,7 @@ let integration_ps = 1e12*integration_pos
 if integration_neg gt integration_pos
   let integration_ps = 1e12*integration_neg
 end
-let first_side_ok = (pos_dip lt pos_din) * (neg_din lt neg_dip) * (decided_p gt half_v) * (decided_n gt half_v)
+let first_side_ok = (pos_dip lt pos_din) * (neg_din lt neg_dip) * (decided_p gt $half) * (decided_n gt $half)
 print integration_ps
 print first_side_ok
 .endc
