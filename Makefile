@@ -18,25 +18,28 @@ $(BUILD)/rtl/dt_calibration_count%.vvp: rtl/dt_calibration.sv
 	$(IVERILOG) -g2012 -Wall -s dt_calibration -Pdt_calibration.COUNT=$* -o $@ $<
 
 # drawn first stage, from the kit's PCells
-KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-export KLAYOUT_PATH
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_GDS := $(BUILD)/layout/dt_comparator.gds
 
 layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS): layout/dt_comparator.py
 	mkdir -p $(@D)
-	klayout -zz -rd output=$@ -r layout/dt_comparator.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd output=$@ -r layout/dt_comparator.py
+
+# the kit's LU.b and wide-line spacing rules, measured on the drawn first stage by our own script
+kit-rules: deps layout
+	python3 layout/kit_rules.py $(LAYOUT_GDS)
 
 # Python packages that the benches and tests import
 deps:
-	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+	python3 -m pip install --quiet --disable-pip-version-check numpy pytest klayout
 
 # main job: the whole channel at the typical corner
 trip: deps rtl
 	signoff sim $(SIGNOFF_CONFIG) trip --corner typ --samples 2
 
-test: deps rtl
+test: deps rtl kit-rules
 	python3 -m pytest -q tests
 
 signoff: rtl layout
