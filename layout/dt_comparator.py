@@ -127,7 +127,8 @@ precharge = Device("pmos", 2 * PRECHARGE_W, L_MIN, 2)
 stack_width = drain_switch.active.width()
 middle = stack_width / 2
 unit_finger = UNIT_W / UNIT_FINGERS
-y_unit = 0.8
+RAIL = 0.4
+y_unit = 0.85
 unit_top = y_unit + unit_finger
 y_switch = unit_top + 0.56
 switch_top = y_switch + DRAIN_SWITCH_W
@@ -166,12 +167,15 @@ trunk = {name: array_half + 0.6 + 0.5 * index for index, name in enumerate(trunk
 block_half = trunk["vss"] + 0.4
 
 # tail below the bottom row, precharge above the top row
-y_tail_top = -well_top - 0.31
+y_tail_top = -well_top - 0.41
 y_tail = y_tail_top - TAIL_W / TAIL_FINGERS
 y_tie_bottom = y_tail - 0.6
 y_precharge = gate_p_top + 2.2
 precharge_top = y_precharge + PRECHARGE_W
 edge = max(precharge_top + 1.0, -(y_tie_bottom - 0.5))
+
+
+a_port = {}
 
 
 def unit_column(name, dummy=False, swapped=False):
@@ -224,6 +228,7 @@ def unit_column(name, dummy=False, swapped=False):
     a_x, ab_x = switch.gate_x(1), switch.gate_x(0)
     if not swapped:
         a_x, ab_x = ab_x, a_x
+    a_port[name] = a_x
     box(cell, "poly", a_x - 0.065, gate_p_top, a_x + 0.065, gate_p_top + 0.6)
     box(cell, "poly", ab_x - 0.065, gate_p_top, ab_x + 0.065, gate_p_top + 0.26)
     poly_contact(cell, a_x, gate_p_top + 0.6)
@@ -243,7 +248,7 @@ def unit_column(name, dummy=False, swapped=False):
     source_n, source_p = inv_n.strips[-1], inv_p.strips[-1]
     box(cell, "metal1", source_n.left, 0, source_n.right, inv_n.active.top)
     box(cell, "metal1", source_p.left, gate_p_top - 0.38, x_jog + 0.16, gate_p_top)
-    box(cell, "metal1", x_jog, gate_p_top - 0.38, x_jog + 0.16, y_tie_n + 0.15)
+    box(cell, "metal1", x_jog, gate_p_top - 0.38, x_jog + 0.16, y_tie_n)
 
     # a out to the block edge on Metal3
     box(cell, "metal1", a_x - 0.145, gate_p_top + 0.52, a_x + 0.145, gate_p_top + 0.73)
@@ -278,6 +283,7 @@ def row(name, dummy):
               (dummy, pya.DTrans(flip, -2 * cell_width + cell_left, 0)), (dummy, pya.DTrans(2 * cell_width - cell_left, 0))]
     for child, where in places:
         cell.insert(pya.DCellInstArray(child.cell_index(), where))
+    ports = [where * pya.DPoint(a_port[child.name], 0) for child, where in places[:4]]
 
     # tail bus straight across, the other pairs cross over at the centre
     end = trunk["tail"] + 0.15
@@ -297,15 +303,15 @@ def row(name, dummy):
     box(cell, "psd", -2 * cell_width, y_gate_p - 0.3, 2 * cell_width, gate_p_top + 0.3)
     box(cell, "activ", -array_half + 0.3, y_tie_n - 0.2, array_half - 0.3, y_tie_n + 0.2)
     tie_contacts(cell, -array_half + 0.3, array_half - 0.3, y_tie_n)
-    box(cell, "metal1", -trunk["vdd"] - 0.2, y_tie_n - 0.15, trunk["vdd"] + 0.2, y_tie_n + 0.15)
+    box(cell, "metal1", -trunk["vdd"] - 0.2, y_tie_n - RAIL / 2, trunk["vdd"] + 0.2, y_tie_n + RAIL / 2)
     for side in (-1, 1):
         via_stack(cell, side * trunk["vdd"], y_tie_n)
-    return cell
+    return cell, [port.x for port in ports]
 
 
 top = layout.create_cell("dt_comparator")
 dummy_cell = unit_column("dt_comparator_dummy", dummy=True)
-row_cell = row("dt_comparator_row", dummy_cell)
+row_cell, columns = row("dt_comparator_row", dummy_cell)
 top.insert(pya.DCellInstArray(row_cell.cell_index(), pya.DTrans()))
 top.insert(pya.DCellInstArray(row_cell.cell_index(), pya.DTrans(pya.DTrans.M0, 0, 0)))
 
@@ -313,7 +319,7 @@ top.insert(pya.DCellInstArray(row_cell.cell_index(), pya.DTrans(pya.DTrans.M0, 0
 box(top, "activ", -array_half, -0.2, array_half, 0.2)
 box(top, "psd", -array_half - 0.03, -0.23, array_half + 0.03, 0.23)
 tie_contacts(top, -array_half, array_half, 0)
-box(top, "metal1", -trunk["vss"] - 0.2, -0.15, trunk["vss"] + 0.2, 0.15)
+box(top, "metal1", -trunk["vss"] - 0.2, -RAIL / 2, trunk["vss"] + 0.2, RAIL / 2)
 for side in (-1, 1):
     via_stack(top, side * trunk["vss"], 0)
 
@@ -336,7 +342,7 @@ for index, strip in enumerate(device.strips):
 box(top, "activ", -array_half, y_tie_bottom - 0.2, array_half, y_tie_bottom + 0.2)
 box(top, "psd", -array_half - 0.03, y_tie_bottom - 0.23, array_half + 0.03, y_tie_bottom + 0.23)
 tie_contacts(top, -array_half, array_half, y_tie_bottom)
-box(top, "metal1", -trunk["vss"] - 0.2, y_tie_bottom - 0.15, trunk["vss"] + 0.2, y_tie_bottom + 0.15)
+box(top, "metal1", -trunk["vss"] - 0.2, y_tie_bottom - RAIL / 2, trunk["vss"] + 0.2, y_tie_bottom + RAIL / 2)
 for side in (-1, 1):
     via_stack(top, side * trunk["vss"], y_tie_bottom)
 
@@ -377,8 +383,6 @@ def label(name, x, y):
     top.shapes(layer["metal3_pin"]).insert(pya.DText(name, pya.DTrans(x, y)))
 
 
-left_a, right_a = drain_switch.gates[0].center().x, drain_switch.gates[1].center().x
-columns = (-cell_right - cell_width + left_a, -cell_right + left_a, cell_right - right_a, cell_right + cell_width - right_a)
 for x, upper, lower in zip(columns, TOP_ROW, BOTTOM_ROW):
     label(f"a{upper}", x, edge - 0.15)
     label(f"a{lower}", x, -edge + 0.15)
