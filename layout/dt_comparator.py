@@ -1,5 +1,10 @@
 # DAPPLE-TRIP reconfigurable first stage (dt_comparator), drawn with klayout.db and the kit's SG13_dev PCells.
 # Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=FILE.gds -r layout/dt_comparator.py
+# (add -rd png=FILE.png for a picture of the result)
+import os
+import struct
+import zlib
+
 import pya
 
 # device sizes of circuits/dt_comparator.sp, in um
@@ -83,6 +88,7 @@ class Device:
         if key not in Device.cache:
             Device.cache[key] = layout.create_cell(kind, "SG13_dev", {"w": um(width), "l": um(length), "ng": fingers})
         self.cell = Device.cache[key]
+
         def shapes(name):
             found = set()
             for item in self.cell.begin_shapes_rec(layer[name]):
@@ -90,6 +96,7 @@ class Device:
                     b = item.shape().dbbox().transformed(item.dtrans())
                     found.add((round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)))
             return sorted(found)
+
         self.active = max((pya.DBox(*b) for b in shapes("activ")), key=lambda b: b.area())
         self.strips = [pya.DBox(*b) for b in shapes("metal1") if b[3] - b[1] >= self.active.height() - 1e-6]
         self.strips = sorted({(b.left, b.right): b for b in self.strips}.values(), key=lambda b: b.left)
@@ -139,6 +146,10 @@ gate_p_top = y_gate_p + GATE_SWITCH_P_W
 y_tie_n = gate_p_top + 1.32
 well_top = gate_p_top + 1.76
 
+# two Metal2 tracks cross each switch pair, and three the PMOS gate switch
+if min(DRAIN_SWITCH_W, GATE_SWITCH_N_W) < 0.82 or GATE_SWITCH_P_W < 1.42 or INVERTER_P_W > GATE_SWITCH_P_W:
+    raise SystemExit("the switch sizes leave no room for the unit column's tracks; redraw the column")
+
 x_unit = middle - unit.active.width() / 2
 x_inverter = max(stack_width + 0.23, x_unit + unit.strips[-1].right + 0.105 + 0.18 - inverter_n.strips[-1].left)
 x_jog = x_inverter + inverter_p.strips[-1].left + 0.14
@@ -147,8 +158,8 @@ cell_right = x_jog + 0.16 + 0.09
 cell_width = cell_right - cell_left
 
 # Metal2 tracks and their nets in the left half. The right half is its mirror image with dip and din,
-# inp and inn, and a and ab exchanged, so each pair sees the same neighbours on its own side; the pairs
-# of tracks cross over at the centre.
+# inp and inn, and a and ab exchanged, so both nets of each pair see the same neighbours. Each pair of
+# tracks crosses over at the centre.
 tracks = {
     "tail": y_unit + unit_finger / 2,
     "switch_low": y_switch + 0.2, "switch_high": switch_top - 0.2,
@@ -164,7 +175,6 @@ dummy_right = x_unit + unit.strips[-1].right + 0.34
 array_half = 2 * cell_width - cell_left + dummy_right
 trunk_names = ("dip", "tail", "inp", "clkc", "vdd", "vss")
 trunk = {name: array_half + 0.6 + 0.5 * index for index, name in enumerate(trunk_names)}
-block_half = trunk["vss"] + 0.4
 
 # tail below the bottom row, precharge above the top row
 y_tail_top = -well_top - 0.41
@@ -178,7 +188,7 @@ edge = max(precharge_top + 1.0, -(y_tie_bottom - 0.5))
 a_port = {}
 
 
-def unit_column(name, dummy=False, swapped=False):
+def unit_column(name, dummy=False, exchanged=False):
     cell = layout.create_cell(name)
     device = unit.place(cell, x_unit, y_unit)
 
@@ -226,7 +236,7 @@ def unit_column(name, dummy=False, swapped=False):
     for gate in switch.gates:
         box(cell, "poly", gate.left, switch.active.top, gate.right, y_gate_p)
     a_x, ab_x = switch.gate_x(1), switch.gate_x(0)
-    if not swapped:
+    if not exchanged:
         a_x, ab_x = ab_x, a_x
     a_port[name] = a_x
     box(cell, "poly", a_x - 0.065, gate_p_top, a_x + 0.065, gate_p_top + 0.6)
@@ -276,7 +286,7 @@ def crossover(cell, low, high, end):
 
 def row(name, dummy):
     cell = layout.create_cell(name)
-    normal, exchanged = unit_column(name + "_unit"), unit_column(name + "_unit_exchanged", swapped=True)
+    normal, exchanged = unit_column(name + "_unit"), unit_column(name + "_unit_exchanged", exchanged=True)
     flip = pya.DTrans.M90
     places = [(normal, pya.DTrans(-cell_right - cell_width, 0)), (normal, pya.DTrans(-cell_right, 0)),
               (exchanged, pya.DTrans(flip, cell_right, 0)), (exchanged, pya.DTrans(flip, cell_right + cell_width, 0)),
@@ -350,7 +360,7 @@ for side in (-1, 1):
 device = precharge.place(top, -precharge.active.width() / 2, y_precharge)
 clock_top = precharge_top + 0.285
 for gate in device.gates:
-    box(top, "poly", gate.left, gate.bottom + 0.01, gate.right, precharge_top + 0.26)
+    box(top, "poly", gate.left, gate.top - 0.01, gate.right, precharge_top + 0.26)
     poly_contact(top, gate.center().x, precharge_top + 0.26)
 box(top, "metal1", device.gate_x(0) - 0.13, precharge_top + 0.18, device.gate_x(-1) + 0.13, precharge_top + 0.39)
 box(top, "via1", -0.095, clock_top - 0.095, 0.095, clock_top + 0.095)
@@ -391,9 +401,31 @@ label("din", trunk["dip"], dip_top)
 label("inp", -trunk["inp"], 0)
 label("inn", trunk["inp"], 0)
 label("clkc", -trunk["clkc"], clock_top)
-label("vdd", -trunk["vdd"], 0)
+label("vdd", -trunk["vdd"], 4.0)
 label("vss", -trunk["vss"], 0)
 
 layout.write(output)
 bbox = top.dbbox()
 print(f"dt_comparator: {bbox.width():.2f} x {bbox.height():.2f} um, written to {output}")
+
+
+def picture(path, gds):
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.zoom_fit()
+    view.save_image(path, 760, 800)
+
+    # name the generator in a PNG text chunk, after the header chunk
+    data = open(path, "rb").read()
+    text = b"Software\x00layout/dt_comparator.py with -rd png, drawn by klayout -zz through pya.LayoutView"
+    chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+    end = 8 + 25
+    open(path, "wb").write(data[:end] + chunk + data[end:])
+
+
+if globals().get("png"):
+    picture(png, output)
+    print(f"picture written to {png}")
