@@ -1,6 +1,7 @@
 """Offset, fit and noise measurements for the DAPPLE-TRIP transistor benches, and their ngspice runner."""
 
 import math
+import os
 import re
 import subprocess
 import sys
@@ -455,3 +456,13 @@ def run_ngspice(deck, folder, name, failure=NGSPICE_FAILURE):
     bad = [line.strip() for line in log.read_text(errors="replace").splitlines() if failure.search(line)]
     if done.returncode != 0 or bad:
         raise MeasurementError(f"ngspice failed on {path.name}: {bad[:2] or f'exit {done.returncode}'}; see {log}")
+
+
+def signoff_deck(path, header, netlist, title=None):
+    """A bench deck with its ../circuits includes replaced by signoff's header, netlist and the standard cells."""
+    lines = path.read_text().split("\n")
+    body = [line for line in lines[1:]
+            if not re.match(r"\s*\.include\s+\.\./circuits/", line, re.I) and line.strip().lower() != ".end"]
+    stdcells = os.path.expandvars(STDCELLS)
+    return "\n".join([title or lines[0], f'.include "{header}"', f'.include "{netlist}"', f'.include "{stdcells}"',
+                      *body, ".end", ""])

@@ -12,65 +12,9 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-VCM = 0.6
-WORD = "vdd vdd vdd vdd 0 0 0 0"
-
-INTEGRATION_DECK = """\
-integration time and latch trip level
-.include "{header}"
-.include "{netlist}"
-.include "{stdcells}"
-vdd vdd 0 {{vdd}}
-vclk clksrc 0 pulse(0 {{vdd}} 1n 50p 50p 1.95n 4n)
-rclk clksrc clk 200
-vinp inp 0 {vinp}
-vinn inn 0 {vinn}
-xa0 a0 vdd vdd 0 sg13g2_buf_1
-xa1 a1 vdd vdd 0 sg13g2_buf_1
-xa2 a2 vdd vdd 0 sg13g2_buf_1
-xa3 a3 vdd vdd 0 sg13g2_buf_1
-xa4 a4 0 vdd 0 sg13g2_buf_1
-xa5 a5 0 vdd 0 sg13g2_buf_1
-xa6 a6 0 vdd 0 sg13g2_buf_1
-xa7 a7 0 vdd 0 sg13g2_buf_1
-xclk clk clkc clkl vdd 0 dt_clock_buffer
-xcmp inp inn clkc a0 a1 a2 a3 a4 a5 a6 a7 dip din vdd 0 dt_comparator
-xlat dip din clkl outp outn vdd 0 dt_latch
-xbp outp_buf outp vdd 0 sg13g2_buf_2
-xbn outn_buf outn vdd 0 sg13g2_buf_2
-.option method=gear reltol=1e-4
-.control
-save v(clkc) v(dip) v(din) v(xlat.lp) v(xlat.ln)
-tran 5p 12n
-write integration.raw v(clkc) v(dip) v(din) v(xlat.lp) v(xlat.ln)
-.endc
-.end
-"""
-
-# dip and din sit at the trip level through 1 H, and see a noiseless 10 kOhm at signal frequencies
-FIXTURE_DECK = """\
-first stage held at mid-integration
-.include "{header}"
-.include "{netlist}"
-vdd vdd 0 {{vdd}}
-vclkc clkc 0 {{vdd}}
-vcm inn 0 {vcm}
-vd inps inn dc 0 ac 1
-{series}
-xcmp inp inn clkc {word} dip din vdd 0 dt_comparator
-vtp tp 0 {vtrip}
-vtn tn 0 {vtrip}
-lhp dip tp 1
-lhn din tn 1
-rhp dip tp 10k noisy=0
-rhn din tn 10k noisy=0
-.control
-noise v(dip,din) vd dec 20 1k 100g
-setplot noise1
-write fixture.raw inoise_spectrum
-.endc
-.end
-"""
+HERE = pathlib.Path(__file__).resolve().parent
+INTEGRATION_DECK = HERE / "noise_integration.sp"
+FIXTURE_DECK = HERE / "noise_fixture.sp"
 
 
 def integration_point(folder, header, netlist, vdd):
@@ -79,9 +23,7 @@ def integration_point(folder, header, netlist, vdd):
     The first stage integrates until the latch stage has taken the decision, so the split
     ends T_int. The fixture then holds dip and din where they stand at mid-integration.
     """
-    deck = INTEGRATION_DECK.format(header=header, netlist=netlist, stdcells=os.path.expandvars(measure.STDCELLS),
-                                   vinp=VCM + 0.5e-3, vinn=VCM - 0.5e-3)
-    measure.run_ngspice(deck, folder, "integration")
+    measure.run_ngspice(measure.signoff_deck(INTEGRATION_DECK, header, netlist), folder, "integration")
     plot = measure.read_plot(folder / "integration.raw", "tran")
     time = plot.time
     edges = measure.rising_edges(time, plot.vector("clkc"), vdd / 2)
@@ -100,12 +42,10 @@ def integration_point(folder, header, netlist, vdd):
 
 
 def fixture_noise(folder, header, netlist, vtrip, integration_time, series_ohms=0.0, series_noisy=True):
-    if series_ohms > 0:
-        series = f"rser inps inp {series_ohms:g}" + ("" if series_noisy else " noisy=0")
-    else:
-        series = "rser inps inp 1m noisy=0"
-    deck = FIXTURE_DECK.format(header=header, netlist=netlist, vcm=VCM, series=series, word=WORD, vtrip=vtrip)
-    measure.run_ngspice(deck, folder, "fixture")
+    # no series resistor is a noiseless 1 mOhm
+    resistance, noisy = (series_ohms, int(series_noisy)) if series_ohms > 0 else (1e-3, 0)
+    (folder / "noise_bias.inc").write_text(f".param vtrip={vtrip:.6f} rseries={resistance:g} rnoisy={noisy}\n")
+    measure.run_ngspice(measure.signoff_deck(FIXTURE_DECK, header, netlist), folder, "fixture")
     plot = measure.read_plot(folder / "fixture.raw", "noise")
     return measure.integrated_noise(plot.scale, np.abs(plot.vector("inoise_spectrum")), integration_time)
 

@@ -38,53 +38,52 @@ NOISE_BASE_SEED = 20261
 NOISE_STEP_DELAY = 0.5e-9
 NOISE_EDGE = 50e-12
 
-REQUIRED = ["t_cal_fall", "t_done", "t_trip", "rail_trip", "i_vdd", "i_rail", "rail_power", "resolved_level"] + [f"bit{i}" for i in range(8)]
+REQUIRED = ["t_cal_fall", "t_done", "t_trip", "rail_trip", "i_vdd", "i_rail", "rail_power", "resolved_level",
+            "diff_early", "diff_late"] + [f"bit{i}" for i in range(8)]
+NOISE_INCLUDE = "trip_noise.inc"
+RAIL_GAIN = 1.5
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def noise_source(sigma, seed):
-    """A PWL source that holds one Gaussian sample a decision while cal is high, and is exactly 0 after."""
+def noise_source(sigma, seed, name="vnoise inp inp_select", end=CAL_END):
+    """A PWL source that holds one Gaussian sample a decision until end (cal falling), and is exactly 0 after."""
     generator = np.random.default_rng([NOISE_BASE_SEED, seed])
     points = [(0.0, 0.0)]
     level = 0.0
     change = FIRST_EDGE + PERIOD / 2 + NOISE_STEP_DELAY
-    while change < CAL_END:
+    while change < end:
         value = float(generator.normal(0.0, sigma))
         points += [(change, level), (change + NOISE_EDGE, value)]
         level = value
         change += PERIOD
-    points += [(CAL_END, level), (CAL_END + NOISE_EDGE, 0.0)]
+    points += [(end, level), (end + NOISE_EDGE, 0.0)]
     text = " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
-    return f"vnoise inp inp_select pwl({text})"
+    return f"{name} pwl({text})\n"
 
 
 def compose(folder, header, netlist, noise_line):
-    body = DECK.read_text().split("\n")[1:]
-    kept = [line for line in body if not re.match(r"\s*\.include\s+\.\./circuits/", line, re.I) and line.strip().lower() != ".end"]
-    text = "\n".join(kept)
-    if not re.search(r"(?m)^vnoise inp inp_select dc 0$", text):
-        raise BenchError("trip.sp has no noise source line to replace")
-    text = re.sub(r"(?m)^vnoise inp inp_select dc 0$", noise_line, text)
+    text = measure.signoff_deck(DECK, header, netlist)
+    if not re.search(rf"(?m)^\.include {re.escape(NOISE_INCLUDE)}$", text):
+        raise BenchError(f"trip.sp does not include {NOISE_INCLUDE}")
+    (folder / NOISE_INCLUDE).write_text(noise_line)
     link = folder / "logic.vvp"
     if not LOGIC.exists():
         raise BenchError(f"{LOGIC} is missing: run make rtl")
     link.unlink(missing_ok=True)
     link.symlink_to(LOGIC)
     # ngspice lowers the case of sim_args, so the logic is reached through a link in the run folder
-    text = text.replace('"$ROOT/build/rtl/dt_calibration_count4.vvp"', '"./logic.vvp"')
-    stdcells = os.path.expandvars(measure.STDCELLS)
-    return "\n".join([
-        "DAPPLE-TRIP rail trip point after calibration",
-        f'.include "{header}"', f'.include "{netlist}"', f'.include "{stdcells}"',
-        text, ".end", ""])
+    return text.replace('"$ROOT/build/rtl/dt_calibration_count4.vvp"', '"./logic.vvp"')
 
 
 def run(folder, deck):
     measure.run_ngspice(deck, folder, "trip")
-    log = folder / "trip.log"
+    return read_log(folder / "trip.log")
+
+
+def read_log(log):
     text = log.read_text(errors="replace")
     values = {}
     for name in REQUIRED:
@@ -117,6 +116,22 @@ def word_counts(folder, vdd):
     return {word: tally[:2] for word, tally in counts.items()}
 
 
+def check_timing(values):
+    if abs(values["t_cal_fall"] - CAL_END) > PERIOD / 2:
+        raise BenchError(f"cal fell at {values['t_cal_fall'] * 1e9:.2f} ns, not with the end of the bench noise at {CAL_END * 1e9:.0f} ns")
+    if values["t_trip"] < RAMP_START + PERIOD:
+        raise BenchError("outp was already high when the ramp started, so the trip point lies below the ramp")
+
+
+def unsettled_mv(values):
+    """Bound on how far the input differential still was from its settled value at the ramp's start, at the rail.
+
+    The input settles as one exponential once the rail is set. Its change over the last 100 ns
+    is then at least the residue still left, for any time constant up to 144 ns (100 ns / ln 2).
+    """
+    return RAIL_GAIN * abs(values["diff_late"] - values["diff_early"]) * 1e3
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--noise-scale", type=float, default=1.0, help="0 runs the calibration with the bench noise off")
@@ -129,13 +144,11 @@ def main():
     _, _, sigma = noise.estimate(folder, header, netlist, vdd)
     values = run(folder, compose(folder, header, netlist, noise_source(arguments.noise_scale * sigma, seed)))
 
-    if abs(values["t_cal_fall"] - CAL_END) > PERIOD / 2:
-        raise BenchError(f"cal fell at {values['t_cal_fall'] * 1e9:.2f} ns, not with the end of the bench noise at {CAL_END * 1e9:.0f} ns")
-    if values["t_trip"] < RAMP_START + PERIOD:
-        raise BenchError("outp was already high when the ramp started, so the trip point lies below the ramp")
+    check_timing(values)
     word = sum((values[f"bit{i}"] > vdd / 2) << i for i in range(8))
     power = -(vdd * values["i_vdd"] + values["rail_power"] * values["i_rail"])
     print(f"noise_sigma_mv = {sigma * 1e3 * arguments.noise_scale:.4f}")
+    print(f"inp_unsettled_mv = {unsettled_mv(values):.4f}")
     counts = word_counts(folder, vdd)
     if len(counts) != 70:
         raise BenchError(f"the calibration visited {len(counts)} words, not 70")

@@ -5,8 +5,10 @@ DAPPLE-TRIP rail trip point after calibration
 .include ../circuits/dt_latch.sp
 .include ../circuits/dt_clock_buffer.sp
 
-.param t_release=321n t_cal_end=1456n t_rail_up=1470n t_rail_set=1520n t_ramp=1670n t_stop=3370n
-.param rail_start={vrail-7m} ramp_rate=10m
+.param t_release=321n t_cal_end=1456n t_rail_up=1470n t_rail_set=1520n t_ramp=1970n t_stop=3970n
+* The ramp starts 450 ns after the rail is set, ten time constants of the vdiv node, and 10 mV
+* below the rail's nominal level. A trip point below the ramp's start fails the run.
+.param rail_start={vrail-10m} ramp_rate=10m
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -26,9 +28,10 @@ rreset reset_source rst_n 1k
 creset rst_n 0 5f
 
 * channel as dt_channel, with the bench noise source between the input select and the comparator
+* trip_noise.inc holds that source, vnoise from inp_select to inp, written by trip.py for each run.
 xdiv vrail vref vdiv vcalp vrefn vss dt_divider
 xsel vdiv vcalp vrefn vref cal_i inp_select inn vdd vss dt_input_select
-vnoise inp inp_select dc 0
+.include trip_noise.inc
 xcmp inp inn clkc a0_i a1_i a2_i a3_i a4_i a5_i a6_i a7_i dip din vdd vss dt_comparator
 xlat dip din clkl outp_l outn_l vdd vss dt_latch
 xclk clk clkc clkl vdd vss dt_clock_buffer
@@ -63,6 +66,10 @@ btrip trip_flag 0 v = (time > {t_ramp}) ? v(outp)/{vdd} : 0
 .csparam t_idle={t_ramp-100n}
 .csparam t_read={t_ramp-70n}
 .csparam t_ramp={t_ramp}
+* input differential over ten cycles just before the ramp and ten cycles 100 ns earlier
+.csparam t_early_from={t_ramp-140n}
+.csparam t_early_to={t_ramp-100n}
+.csparam t_late_from={t_ramp-40n}
 .option method=gear reltol=1e-3
 .control
 save clk vrail outp outn cal done resolved trip_flag a0 a1 a2 a3 a4 a5 a6 a7 inp inn vdd#branch vrail#branch
@@ -76,6 +83,8 @@ meas tran i_vdd avg i(vdd) from=$&t_idle to=$&t_ramp
 meas tran i_rail avg i(vrail) from=$&t_idle to=$&t_ramp
 meas tran rail_power avg v(vrail) from=$&t_idle to=$&t_ramp
 meas tran resolved_level find v(resolved) at=$&t_read
+meas tran diff_early avg v(inp,inn) from=$&t_early_from to=$&t_early_to
+meas tran diff_late avg v(inp,inn) from=$&t_late_from to=$&t_ramp
 meas tran bit0 find v(a0) at=$&t_read
 meas tran bit1 find v(a1) at=$&t_read
 meas tran bit2 find v(a2) at=$&t_read

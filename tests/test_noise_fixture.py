@@ -30,7 +30,7 @@ def setup(tmp_path_factory):
         header = folder / "header.spice"
         header.write_text("\n".join([
             f".lib {KIT}/models/cornerMOSlv.lib mos_tt",
-            f".temp {TEMPERATURE}", f".param vdd={VDD}", ""]))
+            f".temp {TEMPERATURE}", f".param vdd={VDD} vref=0.6", ""]))
         netlist = folder / "cells.spice"
         netlist.write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text()
                                    for cell in ("dt_clock_buffer", "dt_comparator", "dt_latch")))
