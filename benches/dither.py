@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Share of outp decisions of one held word with the trip bench's noise source, at its 50 % point and one sigma above."""
 
+import concurrent.futures
 import os
 import pathlib
 import sys
@@ -48,6 +49,7 @@ def level_source(levels):
 
 def simulate(folder, header, netlist, vdd, levels_mv, noise_line, name):
     """Decisions at each of the levels (mV), the first SETTLE_CYCLES repeating the first level."""
+    folder.mkdir(exist_ok=True)
     levels = [levels_mv[0]] * SETTLE_CYCLES + list(levels_mv)
     stop = FIRST_EDGE + len(levels) * PERIOD + PERIOD / 4
     (folder / STIMULUS).write_text(
@@ -78,20 +80,34 @@ def main():
 
     # the word's 50 % point with the source off
     coarse = measure.staircase(-COARSE_SPAN, COARSE_SPAN, COARSE_STEP)
-    point = measure.trip_point(coarse, simulate(folder, header, netlist, vdd, coarse, QUIET, "coarse"))
+    point = measure.trip_point(coarse, simulate(folder / "coarse", header, netlist, vdd, coarse, QUIET, "coarse"))
     fine = measure.fine_window(point, COARSE_STEP, FINE_STEP)
-    point = measure.trip_point(fine, simulate(folder, header, netlist, vdd, fine, QUIET, "fine"))
+    point = measure.trip_point(fine, simulate(folder / "fine", header, netlist, vdd, fine, QUIET, "fine"))
 
-    # DECISIONS at the 50 % point, then DECISIONS one sigma above it, with the source on
+    # DECISIONS at the 50 % point and DECISIONS one sigma above it, with the source on, as two runs
     sigma_mv = sigma * 1e3
-    levels = [point] * DECISIONS + [point + sigma_mv] * DECISIONS
-    end = FIRST_EDGE + (SETTLE_CYCLES + len(levels)) * PERIOD
+    end = FIRST_EDGE + (SETTLE_CYCLES + DECISIONS) * PERIOD
     line = trip.noise_source(sigma, seed, "vnoise inp inp_level", end)
-    found = simulate(folder, header, netlist, vdd, levels, line, "dither")
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        runs = {name: pool.submit(simulate, folder / name, header, netlist, vdd, [point + shift] * DECISIONS, line, name)
+                for name, shift in (("zero", 0.0), ("sigma", sigma_mv))}
+        found = {name: run.result() for name, run in runs.items()}
+
+    # the decisions that a noiseless comparator with this offset takes with the same samples
+    edges = FIRST_EDGE + PERIOD * np.arange(SETTLE_CYCLES, SETTLE_CYCLES + DECISIONS)
+    samples = trip.noise_samples(sigma, seed, end)
+    times = np.array([time for time, _ in samples])
+    values = np.array([value for _, value in samples])
+    applied = values[np.searchsorted(times, edges) - 1] * 1e3
+    ideal = {"zero": applied > 0, "sigma": applied + sigma_mv > 0}
+    disagreement = np.mean(np.concatenate([found[name] != ideal[name] for name in found]))
+
     print(f"offset_mv = {point:.4f}")
     print(f"noise_sigma_mv = {sigma_mv:.4f}")
-    print(f"p_zero = {np.mean(found[:DECISIONS]):.4f}")
-    print(f"p_sigma = {np.mean(found[DECISIONS:]):.4f}")
+    for name in ("zero", "sigma"):
+        print(f"p_{name} = {np.mean(found[name]):.4f}")
+        print(f"p_{name}_source = {np.mean(ideal[name]):.4f}")
+    print(f"disagreement = {disagreement:.4f}")
 
 
 if __name__ == "__main__":

@@ -48,17 +48,24 @@ class BenchError(RuntimeError):
     pass
 
 
-def noise_source(sigma, seed, name="vnoise inp inp_select", end=CAL_END):
-    """A PWL source that holds one Gaussian sample a decision until end (cal falling), and is exactly 0 after."""
+def noise_samples(sigma, seed, end=CAL_END):
+    """(time, value) of each Gaussian sample, one a decision, changed 0.5 ns after each falling edge until end."""
     generator = np.random.default_rng([NOISE_BASE_SEED, seed])
-    points = [(0.0, 0.0)]
-    level = 0.0
+    samples = []
     change = FIRST_EDGE + PERIOD / 2 + NOISE_STEP_DELAY
     while change < end:
-        value = float(generator.normal(0.0, sigma))
+        samples.append((change, float(generator.normal(0.0, sigma))))
+        change += PERIOD
+    return samples
+
+
+def noise_source(sigma, seed, name="vnoise inp inp_select", end=CAL_END):
+    """A PWL source that holds one Gaussian sample a decision until end (cal falling), and is exactly 0 after."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for change, value in noise_samples(sigma, seed, end):
         points += [(change, level), (change + NOISE_EDGE, value)]
         level = value
-        change += PERIOD
     points += [(end, level), (end + NOISE_EDGE, 0.0)]
     text = " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
     return f"{name} pwl({text})\n"
