@@ -4,7 +4,7 @@ SIGNOFF_CONFIG := signoff/dapple_trip.toml
 BUILD := build
 IVERILOG ?= iverilog
 
-.PHONY: all deps rtl trip test signoff plots clean
+.PHONY: all deps rtl trip test signoff crossings plots clean
 
 all: rtl
 
@@ -30,6 +30,14 @@ test: deps rtl
 
 signoff: rtl
 	signoff run $(SIGNOFF_CONFIG)
+
+# each block's shortest bench once, with passives against transistors at opposite ends
+CROSSING_BENCHES := delay noise divider switch word_change
+crossings: rtl
+	mkdir -p $(BUILD)/crossings
+	cat $(SIGNOFF_CONFIG) benches/crossings.toml.in > $(BUILD)/crossings/crossings.toml
+	signoff sim $(BUILD)/crossings/crossings.toml $(CROSSING_BENCHES) --corner fast_passives_slow,slow_passives_fast \
+		--out $(BUILD)/crossings/out > $(BUILD)/crossings/summary.txt; status=$$?; cat $(BUILD)/crossings/summary.txt; exit $$status
 
 # datasheet plots from the last sign-off run's folders
 plots: deps
