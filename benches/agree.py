@@ -1,16 +1,23 @@
 #!/usr/bin/env python3
-"""Word offsets of the comparator core on transistors against the fitted offset equation."""
+"""Word offsets of the comparator on transistors: agreement with the offset equation, and the two front-end paths."""
 
 import argparse
+import concurrent.futures
+import math
 import os
 import pathlib
 import re
+import resource
 import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
+
+AGREE_DECK = HERE / "agree.sp"
+PATHS_DECK = HERE / "paths.sp"
 
 # two complementary pairs among the fit words give rank 8
 FIT_WORDS = [0x0F, 0xF0, 0x33, 0xCC, 0x95, 0xAA, 0x53, 0x1E, 0x2D, 0x66, 0x69, 0x87]
@@ -25,28 +32,35 @@ STEPS = [2.4, 0.3, 0.05, 0.01]
 MINIMUM_MARGIN = 0.03
 MOVES = 2
 
-# bench timing
+# Runs of one pass go to parallel ngspice workers, one folder and one thread each.
+WORKERS = 4
+WORDS_PER_RUN = 5
+
+# bench timing, as in agree.sp and paths.sp
 PERIOD = 4e-9
 FIRST_EDGE = 2e-9
-CLOCK_EDGE = 50e-12
 INPUT_DELAY = 250e-12
 INPUT_EDGE = 100e-12
 WORD_EDGE = 200e-12
 SETTLE_CYCLES = 1
-# the 2 Ru and 1 pF sources settle from the start and from the kickback in 10 time constants
-FRONT_END_SETTLE_CYCLES = 80
-PATH_WORDS = [0x0F, 0xF0]
-RAIL_GAIN = 1.5
 SAMPLE_LEAD = 100e-12
-SOURCE_RESISTANCE = 100
-CLOCK_RESISTANCE = 200
 
-# Against 10 ps steps or reltol 1e-5, this setting moves every word's 50 % point
-# by about the same 0.3 mV, which the fit takes into the latch offset, and word
-# differences agree within 0.04 mV. Longer steps, reltol 1e-3 or trap make the
-# 50 % point wander from pass to pass, so that fine staircases miss the step.
-SPICE_OPTIONS = "method=gear reltol=1e-4"
-TIME_STEP = 20e-12
+# front-end paths
+# On nominal models every word with four units a side is the same circuit up to the order of the
+# units, so one word stands for all. The code takes the worst of any list of words.
+PATH_WORDS = [0x0F]
+RAIL_GAIN = 1.5
+# The core alone on 100 Ohm places each word's window, and one front-end staircase a word, mode and
+# direction reads the offset within half a step.
+PATH_WINDOW = 1.0
+PATH_STEP = 0.04
+PATH_DIRECTIONS = {"normal": ("rising", "falling"), "cal": ("rising",)}
+# Every run through the front end starts with its word and holds the first level for 10 source time
+# constants of the slowest node in use, read from the same deck's ac run.
+SOURCE_SETTLE = 10
+PROBE_CYCLES = 2
+# pin differentials are read over the last cycles of the settle
+PIN_CYCLES = 8
 
 # the word-offset runs also fail on these words anywhere in a log line, beyond measure's rule
 FAILURE = re.compile(r"error|abort|too small|singular", re.IGNORECASE)
@@ -65,13 +79,13 @@ class Schedule:
         self.planted = []
         self.labels = []
 
-    def add(self, label, word, levels, planted=0.0):
+    def add(self, label, word, levels, planted=0.0, settle=SETTLE_CYCLES):
         levels = list(levels)
-        for index in range(SETTLE_CYCLES + len(levels)):
+        for index in range(settle + len(levels)):
             self.words.append(word)
-            self.levels.append(levels[max(index - SETTLE_CYCLES, 0)])
+            self.levels.append(levels[max(index - settle, 0)])
             self.planted.append(planted)
-            self.labels.append(label if index >= SETTLE_CYCLES else None)
+            self.labels.append(label if index >= settle else None)
 
     @property
     def cycles(self):
@@ -92,7 +106,7 @@ class Schedule:
         return {label: (np.array(levels), np.array(found)) for label, (levels, found) in result.items()}
 
 
-# deck
+# stimulus
 
 def steps(schedule, values, delay, edge):
     """PWL that moves to each cycle's value a little after the falling edge before its decision."""
@@ -116,99 +130,62 @@ def wrap(line, width=100):
     return "\n".join(lines)
 
 
-def deck(title, schedule, raw, temperature, environment, front_end=None):
+def stop_time(schedule):
+    return schedule.edge(schedule.cycles) + PERIOD / 4
+
+
+def stimulus(schedule, environment, temperature=None, front_end=None):
+    """Include file of one run: staircase, word lines, stop time, temperature and, for the paths, cal."""
     vdd = float(environment["SIGNOFF_VDD"])
     common = float(environment["SIGNOFF_VREF"])
     differential = [level * 1e-3 for level in schedule.levels]
-    stop = schedule.edge(schedule.cycles) + PERIOD / 4
-    high = PERIOD / 2 - CLOCK_EDGE
-    lines = [
-        title,
-        f".include {environment['SIGNOFF_HEADER']}",
-        f".include {environment['SIGNOFF_NETLIST']}",
-        f".include {os.path.expandvars(measure.STDCELLS)}",
-        "",
-        "* supplies",
-        "vdd vdd 0 {vdd}",
-        "vss vss 0 0",
-        "",
-        "* clock",
-        f"vclk clksrc 0 pulse(0 {vdd} {FIRST_EDGE - CLOCK_EDGE / 2:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
-        f"{high:.6e} {PERIOD:.6e})",
-        f"rclk clksrc clk {CLOCK_RESISTANCE}",
-        "",
-        "* differential staircase about the reference",
-    ]
+    if temperature is None:
+        temperature = float(environment["SIGNOFF_TEMP"])
+
+    lines = ["* stimulus of one run", ""]
     if front_end is None:
+        planted = [value * 1e-3 for value in schedule.planted]
         lines += [
+            "* differential staircase about the reference, planted series offset",
             wrap("vinp inpsrc 0 " + steps(schedule, [common + v / 2 for v in differential], INPUT_DELAY, INPUT_EDGE)),
             wrap("vinn innsrc 0 " + steps(schedule, [common - v / 2 for v in differential], INPUT_DELAY, INPUT_EDGE)),
-            f"rinn innsrc inn {SOURCE_RESISTANCE}",
+            wrap("vplant inp inpline " + steps(schedule, planted, INPUT_DELAY, INPUT_EDGE)),
         ]
-        if any(schedule.planted):
-            planted = [value * 1e-3 for value in schedule.planted]
-            lines += [f"rinp inpsrc inpline {SOURCE_RESISTANCE}",
-                      "* planted series offset in the inp line",
-                      wrap("vplant inp inpline " + steps(schedule, planted, INPUT_DELAY, INPUT_EDGE))]
-        else:
-            lines += [f"rinp inpsrc inp {SOURCE_RESISTANCE}"]
     else:
-        # the staircase sits in the inp line after the select, so it reaches the comparator unfiltered
-        rail = float(environment["SIGNOFF_VRAIL"])
+        if front_end not in ("normal", "cal"):
+            raise BenchError(f"unknown front-end mode {front_end!r}")
         lines += [
+            "* differential staircase in the inp line",
             wrap("vstair inp inpselect " + steps(schedule, differential, INPUT_DELAY, INPUT_EDGE)),
-            "",
-            "* divider and input select from the rail and the bench reference",
-            f"vrail railsrc 0 {rail}",
-            "rrail railsrc vrail 10",
-            f"vref refsrc 0 {common}",
-            "rref refsrc vref 1k",
-            f"vcal calsrc 0 {vdd if front_end == 'cal' else 0.0}",
-            "xcal cal calsrc vdd vss sg13g2_buf_1",
-            "xdiv vrail vref vdiv vcalp vrefn vss dt_divider",
-            "xsel vdiv vcalp vrefn vref cal inpselect inn vdd vss dt_input_select",
+            f".param cal_level={vdd if front_end == 'cal' else 0.0:g}",
         ]
 
-    lines += ["", "* word lines, changed on the falling edge through logic drivers"]
+    lines += ["", "* word lines"]
     for unit in range(measure.UNITS):
         levels = [vdd if word >> unit & 1 else 0.0 for word in schedule.words]
         lines.append(wrap(f"vword{unit} word{unit} 0 " + steps(schedule, levels, 0.0, WORD_EDGE)))
-        lines.append(f"xword{unit} a{unit} word{unit} vdd vss sg13g2_buf_1")
-
-    lines += [
-        "",
-        "* core",
-        "xclk clk clkc clkl vdd vss dt_clock_buffer",
-        "xcmp inp inn clkc a0 a1 a2 a3 a4 a5 a6 a7 dip din vdd vss dt_comparator",
-        "xlat dip din clkl outp outn vdd vss dt_latch",
-        "",
-        "* next stage",
-        "xbp outp_buf outp vdd vss sg13g2_buf_2",
-        "xbn outn_buf outn vdd vss sg13g2_buf_2",
-        "",
-        f".options {SPICE_OPTIONS}",
-        ".control",
-        "save clk outp outn",
-    ]
-    if temperature is not None:
-        lines.append(f"option temp={temperature:g}")
-    lines += [f"tran {TIME_STEP:.3e} {stop:.6e}", f"write {raw} clk outp outn", "quit 0", ".endc", ".end", ""]
-    return "\n".join(lines), stop
+    lines += ["", f".param t_stop={stop_time(schedule):.6e}", f".param run_temp={temperature:g}", ""]
+    return "\n".join(lines)
 
 
 # simulation
 
 def simulate(name, schedule, environment, temperature=None, front_end=None):
-    folder = pathlib.Path(environment["SIGNOFF_DIR"])
-    raw = folder / f"{name}.raw"
+    """Decisions of one run, in its own folder under SIGNOFF_DIR."""
+    folder = pathlib.Path(environment["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    kind = "agree" if front_end is None else "paths"
+    raw = folder / f"{kind}.raw"
     raw.unlink(missing_ok=True)
-    text, stop = deck(f"DAPPLE-TRIP word offsets, {name}", schedule, raw.name, temperature, environment, front_end)
-    measure.run_ngspice(text, folder, name, FAILURE)
+    (folder / f"{kind}_stimulus.inc").write_text(stimulus(schedule, environment, temperature, front_end))
+    template = AGREE_DECK if front_end is None else PATHS_DECK
+    deck = measure.compose_deck(template.read_text(), environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"])
+    measure.run_ngspice(deck, folder, kind, FAILURE)
 
     plot = measure.read_plot(raw, "transient")
-    if plot.time[-1] < stop * (1 - 1e-9):
-        raise BenchError(f"{raw.name} ends at {plot.time[-1]:.4g} s, short of {stop:.4g} s")
-    return read_decisions(plot, schedule, float(environment["SIGNOFF_VDD"]), raw.name)
+    if plot.time[-1] < stop_time(schedule) * (1 - 1e-9):
+        raise BenchError(f"{name}: {raw.name} ends at {plot.time[-1]:.4g} s, short of {stop_time(schedule):.4g} s")
+    return read_decisions(plot, schedule, float(environment["SIGNOFF_VDD"]), f"{name}/{raw.name}")
 
 
 def read_decisions(plot, schedule, vdd, name):
@@ -225,7 +202,73 @@ def read_decisions(plot, schedule, vdd, name):
     return found
 
 
-def ramp_pass(name, sections, environment, temperature, front_end=None):
+def time_constants(folder):
+    """Source time constants of vdiv, vcalp and vrefn from a paths run's log."""
+    log = (folder / "paths.log").read_text(errors="replace")
+    taus = {}
+    for node in ("div", "calp", "refn"):
+        match = re.search(rf"(?m)^f_{node}\s*=\s*(\S+)", log)
+        if not match:
+            raise BenchError(f"{folder.name}: no -3 dB point of v{node} in paths.log")
+        taus[node] = measure.time_constant(float(match[1]))
+    return taus
+
+
+def slowest_source(taus, front_end):
+    return max(taus["div" if front_end == "normal" else "calp"], taus["refn"])
+
+
+def front_end_readings(name, schedule, environment, front_end):
+    """Source time constants and the front end's differential at the pins at the end of the settle."""
+    folder = pathlib.Path(environment["SIGNOFF_DIR"]) / name
+    taus = time_constants(folder)
+    used = slowest_source(taus, front_end)
+    settle = schedule.labels.index(next(label for label in schedule.labels if label is not None))
+    if settle * PERIOD < SOURCE_SETTLE * used:
+        raise BenchError(f"{name}: {settle} settle cycles are fewer than {SOURCE_SETTLE} source time "
+                         f"constants of {used * 1e9:.1f} ns")
+
+    plot = measure.read_plot(folder / "paths.raw", "transient")
+    first = settle - PIN_CYCLES
+    if first < 0:
+        raise BenchError(f"{name}: a settle of {settle} cycles is shorter than the {PIN_CYCLES} read cycles")
+    window = (schedule.edge(first), schedule.edge(settle))
+    front = plot.vector("inpselect") - plot.vector("inn")
+    mean, sampled = measure.cycle_mean_and_edge(plot.time, front, window, PERIOD)
+    return {"tau": taus, "pin_mean_mv": 1e3 * mean, "pin_edge_mv": 1e3 * sampled}
+
+
+def run_groups(name, groups, environment, temperature, front_end, readings, workers, settle):
+    """One ngspice run a group, at most workers at once. Returns the decisions of every labelled section."""
+    jobs = []
+    for index, group in enumerate(groups):
+        schedule = Schedule()
+        for label, (word, levels, planted) in group.items():
+            schedule.add(label, word, levels, planted, settle)
+        jobs.append((f"{name}_run{index}", schedule))
+
+    def one(job):
+        tag, schedule = job
+        found = simulate(tag, schedule, environment, temperature, front_end)
+        extra = None
+        if front_end is not None and readings is not None:
+            extra = front_end_readings(tag, schedule, environment, front_end)
+        return schedule, found, extra
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        results = list(pool.map(one, jobs))
+
+    sections = {}
+    for schedule, found, extra in results:
+        for label, section in schedule.sections(found).items():
+            sections[label] = section
+            if extra is not None:
+                readings[label] = extra
+    return sections
+
+
+def ramp_pass(name, sections, environment, temperature, front_end=None, group=None, readings=None,
+              workers=WORKERS, settle=SETTLE_CYCLES):
     """50 % point of each section's staircase.
 
     A staircase that misses the step is moved on by its own span and run
@@ -235,24 +278,23 @@ def ramp_pass(name, sections, environment, temperature, front_end=None):
     seen = {label: ([], []) for label in sections}
     points = {}
     for attempt in range(MOVES + 1):
-        schedule = Schedule()
-        if front_end is not None:
-            first_word = next(iter(pending.values()))[0]
-            schedule.add(None, first_word, [0.0] * FRONT_END_SETTLE_CYCLES)
-        for label, (word, levels, planted) in pending.items():
-            schedule.add(label, word, levels, planted)
+        groups = {}
+        for position, (label, section) in enumerate(pending.items()):
+            key = group(label) if group is not None else position // WORDS_PER_RUN
+            groups.setdefault(key, {})[label] = section
         tag = name if attempt == 0 else f"{name}_moved{attempt}"
-        found = simulate(tag, schedule, environment, temperature, front_end)
+        found = run_groups(tag, list(groups.values()), environment, temperature, front_end, readings, workers,
+                           settle)
 
         missed = {}
-        for label, (levels, decided) in schedule.sections(found).items():
+        for label, (levels, decided) in found.items():
             seen[label][0].extend(levels)
             seen[label][1].extend(decided)
             try:
                 points[label] = measure.trip_point(*seen[label])
             except measure.MeasurementError:
                 word, _, planted = pending[label]
-                span = levels[-1] - levels[0]
+                span = abs(levels[-1] - levels[0])
                 shift = span if np.mean(decided) < 0.5 else -span
                 missed[label] = (word, levels + shift, planted)
         if not missed:
@@ -261,26 +303,37 @@ def ramp_pass(name, sections, environment, temperature, front_end=None):
     raise BenchError(f"{name}: no 50 % point for sections {', '.join(map(str, pending))}")
 
 
-def ramp_passes(name, sections, environment, temperature=None, front_end=None):
-    """50 % points of (label, word, low, high, planted) sections, coarse to fine."""
+def ramp_passes(name, sections, environment, temperature=None, front_end=None, steps_mv=None, falling=(),
+                group=None, readings=None, workers=WORKERS):
+    """50 % points of (label, word, low, high, planted) sections, coarse to fine.
+
+    Sections whose label is in falling run their staircases from the top down.
+    """
+    steps_mv = STEPS if steps_mv is None else steps_mv
+
+    def ordered(label, levels):
+        return levels[::-1] if label in falling else levels
+
     words = {label: (word, planted) for label, word, _, _, planted in sections}
-    staircases = {label: (word, measure.staircase(low, high, STEPS[0]), planted)
+    staircases = {label: (word, ordered(label, measure.staircase(low, high, steps_mv[0])), planted)
                   for label, word, low, high, planted in sections}
     tag = "" if temperature is None else f"_{temperature:g}C"
-    points = ramp_pass(f"{name}{tag}_pass0", staircases, environment, temperature, front_end)
-    for number, (previous, step) in enumerate(zip(STEPS, STEPS[1:]), start=1):
+    points = ramp_pass(f"{name}{tag}_pass0", staircases, environment, temperature, front_end, group, readings, workers)
+    for number, (previous, step) in enumerate(zip(steps_mv, steps_mv[1:]), start=1):
         margin = max(step, MINIMUM_MARGIN)
-        staircases = {label: (word, measure.fine_window(points[label], previous, step, margin), planted)
+        staircases = {label: (word, ordered(label, measure.fine_window(points[label], previous, step, margin)), planted)
                       for label, (word, planted) in words.items()}
-        points = ramp_pass(f"{name}{tag}_pass{number}", staircases, environment, temperature, front_end)
+        points = ramp_pass(f"{name}{tag}_pass{number}", staircases, environment, temperature, front_end, group,
+                           readings, workers)
     return points
 
 
 # benches
 
-def agreement(environment):
+def agreement(environment, workers=WORKERS):
     words = FIT_WORDS + HELD_OUT_WORDS
-    measured = ramp_passes("words", [(word, word, -COARSE_SPAN, COARSE_SPAN, 0.0) for word in words], environment)
+    measured = ramp_passes("words", [(word, word, -COARSE_SPAN, COARSE_SPAN, 0.0) for word in words], environment,
+                           workers=workers)
 
     fit = measure.fit_offsets(FIT_WORDS, [measured[word] for word in FIT_WORDS])
     predicted = fit.predict(HELD_OUT_WORDS)
@@ -289,8 +342,12 @@ def agreement(environment):
     calibrated = measure.smallest_offset(measured)
     offset = measured[calibrated]
     section = [(calibrated, calibrated, offset - DRIFT_SPAN, offset + DRIFT_SPAN, 0.0)]
-    drifted = [ramp_passes("drift", section, environment, temperature)[calibrated]
-               for temperature in DRIFT_TEMPERATURES]
+
+    def drift(temperature):
+        return ramp_passes("drift", section, environment, temperature, workers=1)[calibrated]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(workers, len(DRIFT_TEMPERATURES)))) as pool:
+        drifted = list(pool.map(drift, DRIFT_TEMPERATURES))
 
     for word in words:
         role = "fit" if word in FIT_WORDS else "held out"
@@ -309,11 +366,11 @@ def agreement(environment):
     }
 
 
-def planted_offset(environment, series_mv):
+def planted_offset(environment, series_mv, workers=WORKERS):
     """A series offset in the inp line lowers every word's 50 % point by that much."""
     sections = [((word, planted), word, -COARSE_SPAN, COARSE_SPAN, planted)
                 for planted in (0.0, series_mv) for word in PLANTED_WORDS]
-    measured = ramp_passes("planted", sections, environment)
+    measured = ramp_passes("planted", sections, environment, group=lambda label: label, workers=workers)
 
     readings = [measured[(word, 0.0)] - measured[(word, series_mv)] for word in PLANTED_WORDS]
     for word, reading in zip(PLANTED_WORDS, readings):
@@ -321,15 +378,83 @@ def planted_offset(environment, series_mv):
     return {"planted_error_mv": measure.worst_error(readings, [series_mv] * len(readings))}
 
 
-def path_difference(environment):
-    """Offset through the divider in normal mode against calibration mode, referred to the rail."""
-    sections = [(word, word, -COARSE_SPAN, COARSE_SPAN, 0.0) for word in PATH_WORDS]
-    normal = ramp_passes("normal", sections, environment, front_end="normal")
-    calibration = ramp_passes("cal", sections, environment, front_end="cal")
-    differences = [RAIL_GAIN * (normal[word] - calibration[word]) for word in PATH_WORDS]
+def source_time_constants(environment, front_end):
+    """Time constants of the three source nodes in one mode, from a short run of the paths deck."""
+    schedule = Schedule()
+    schedule.add("probe", PATH_WORDS[0], [0.0] * PROBE_CYCLES, 0.0, 0)
+    simulate(f"probe_{front_end}", schedule, environment, front_end=front_end)
+    return time_constants(pathlib.Path(environment["SIGNOFF_DIR"]) / f"probe_{front_end}")
+
+
+def path_difference(environment, workers=WORKERS):
+    """Offset through the divider in normal mode against calibration mode, referred to the rail.
+
+    Each word, mode and direction is one run that holds its first level for 10
+    source time constants. Normal mode is read with the staircase rising and
+    falling, so that decision-dependent kickback shows as their difference.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(workers - 1, len(PATH_DIRECTIONS)))) as pool:
+        probes = {mode: pool.submit(source_time_constants, environment, mode) for mode in PATH_DIRECTIONS}
+        coarse = ramp_passes("core", [(word, word, -COARSE_SPAN, COARSE_SPAN, 0.0) for word in PATH_WORDS],
+                             environment, group=lambda label: label, workers=1)
+        taus = {mode: probe.result() for mode, probe in probes.items()}
+    slowest = max(slowest_source(taus[mode], mode) for mode in PATH_DIRECTIONS)
+    settle = int(math.ceil(SOURCE_SETTLE * slowest / PERIOD))
+
+    sections, falling = {}, set()
+    for mode, directions in PATH_DIRECTIONS.items():
+        for direction in directions:
+            for word in PATH_WORDS:
+                label = (mode, direction, word)
+                levels = measure.fine_window(coarse[word], 2 * PATH_WINDOW, PATH_STEP, 0.0)
+                sections[label] = (word, levels[::-1] if direction == "falling" else levels, 0.0)
+    readings = {}
+    points = {}
+    for mode in PATH_DIRECTIONS:
+        mine = {label: section for label, section in sections.items() if label[0] == mode}
+        points.update(ramp_pass(f"{mode}", mine, environment, None, mode, group=lambda label: label,
+                                readings=readings, workers=workers, settle=settle))
+
+    calibration = {word: points[("cal", "rising", word)] for word in PATH_WORDS}
     for word in PATH_WORDS:
-        print(f"* word {word:08b}: {normal[word]:+.4f} mV normal, {calibration[word]:+.4f} mV calibration")
-    return {"path_difference_mv": max(differences, key=abs)}
+        print(f"* word {word:08b}: {coarse[word]:+.4f} mV on the core alone, normal "
+              f"{points[('normal', 'rising', word)]:+.4f} mV rising and {points[('normal', 'falling', word)]:+.4f} mV "
+              f"falling, calibration {calibration[word]:+.4f} mV")
+    for (mode, direction, word), value in sorted(readings.items()):
+        print(f"* word {word:08b} {mode}, before the {direction} staircase: the front end adds "
+              f"{value['pin_mean_mv']:+.4f} mV over a cycle and {value['pin_edge_mv']:+.4f} mV at the edge")
+    print(f"* {settle} settle cycles a run")
+
+    figures = {}
+    for direction in PATH_DIRECTIONS["normal"]:
+        differences = [RAIL_GAIN * (points[("normal", direction, word)] - calibration[word]) for word in PATH_WORDS]
+        figures[f"path_difference_{direction}_mv"] = measure.worst_signed(differences)
+    figures["path_difference_mv"] = measure.worst_signed(
+        [figures[f"path_difference_{direction}_mv"] for direction in PATH_DIRECTIONS["normal"]])
+    figures["hysteresis_mv"] = measure.worst_signed(
+        [RAIL_GAIN * (points[("normal", "falling", word)] - points[("normal", "rising", word)]) for word in PATH_WORDS])
+    for mode, directions in PATH_DIRECTIONS.items():
+        for direction in directions:
+            values = [readings[(mode, direction, word)] for word in PATH_WORDS]
+            figures[f"pin_mean_{mode}_{direction}_mv"] = measure.worst_signed([v["pin_mean_mv"] for v in values])
+            figures[f"pin_edge_{mode}_{direction}_mv"] = measure.worst_signed([v["pin_edge_mv"] for v in values])
+    figures["tau_div_ns"] = 1e9 * taus["normal"]["div"]
+    figures["tau_refn_ns"] = 1e9 * taus["normal"]["refn"]
+    figures["tau_calp_ns"] = 1e9 * taus["cal"]["calp"]
+    return figures
+
+
+# a sample stimulus for a designer's own run of the decks
+
+def sample_stimulus(folder, environment, front_end):
+    schedule = Schedule()
+    levels = measure.staircase(-COARSE_SPAN, COARSE_SPAN, STEPS[0])
+    settle = SETTLE_CYCLES if front_end is None else 100
+    schedule.add(0x0F, 0x0F, levels, 0.0, settle)
+    kind = "agree" if front_end is None else "paths"
+    path = pathlib.Path(folder) / f"{kind}_stimulus.inc"
+    path.write_text(stimulus(schedule, environment, None, front_end))
+    print(f"wrote {path}")
 
 
 def main():
@@ -338,19 +463,30 @@ def main():
                         help="compare the offset through the divider in normal and calibration mode")
     parser.add_argument("--series-offset-mv", type=float,
                         help="plant this offset in series with inp and read it back, in place of the agreement")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="parallel ngspice runs, one thread each")
+    parser.add_argument("--stimulus", metavar="FOLDER",
+                        help="only write a sample stimulus of word 00001111 for the deck into FOLDER")
     arguments = parser.parse_args()
+    if not 1 <= arguments.workers <= WORKERS:
+        raise BenchError(f"--workers must be 1 to {WORKERS}")
 
     environment = dict(os.environ)
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF"):
+    if arguments.stimulus:
+        environment = {"SIGNOFF_VDD": "1.2", "SIGNOFF_VREF": "0.6", "SIGNOFF_TEMP": "25", **environment}
+        sample_stimulus(arguments.stimulus, environment, "normal" if arguments.paths else None)
+        return
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_TEMP"):
         if not environment.get(key):
             raise BenchError(f"{key} is not set")
 
     if arguments.paths:
-        figures = path_difference(environment)
+        figures = path_difference(environment, arguments.workers)
     elif arguments.series_offset_mv is None:
-        figures = agreement(environment)
+        figures = agreement(environment, arguments.workers)
     else:
-        figures = planted_offset(environment, arguments.series_offset_mv)
+        figures = planted_offset(environment, arguments.series_offset_mv, arguments.workers)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["core_seconds"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

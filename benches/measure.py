@@ -1,6 +1,7 @@
 """Offset, fit and noise measurements for the DAPPLE-TRIP transistor benches, and their ngspice runner."""
 
 import math
+import os
 import re
 import subprocess
 import sys
@@ -383,6 +384,49 @@ def smallest_offset(offsets):
     return min(offsets, key=lambda word: abs(offsets[word]))
 
 
+# front-end readings
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasurementError("no values to compare")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError("non-finite value")
+    return max(values, key=abs)
+
+
+def time_constant(corner_frequency):
+    """Time constant of a single pole at corner_frequency."""
+    if not (math.isfinite(corner_frequency) and corner_frequency > 0):
+        raise MeasurementError(f"corner frequency {corner_frequency} is not positive")
+    return 1.0 / (2 * math.pi * corner_frequency)
+
+
+def cycle_mean_and_edge(time, signal, window, period):
+    """Mean of signal over whole cycles from window[0] to window[1], and its mean at the cycle ends.
+
+    The window's ends are clock edges, so the second figure is the signal at the
+    decisions of those cycles.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    start, stop = window
+    cycles = (stop - start) / period
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasurementError("time and signal differ in shape or are too short")
+    if cycles < 1 - 1e-9 or abs(cycles - round(cycles)) > 1e-6:
+        raise MeasurementError(f"the window holds {cycles:.4g} cycles, not a whole number")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError("the window lies outside the simulated time")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(grid, time, signal)
+    mean = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (stop - start))
+    ends = start + period * np.arange(1, int(round(cycles)) + 1)
+    return mean, float(np.mean(np.interp(ends, time, signal)))
+
+
 # noise
 
 def integrated_noise(frequency, density, integration_time):
@@ -455,3 +499,16 @@ def run_ngspice(deck, folder, name, failure=NGSPICE_FAILURE):
     bad = [line.strip() for line in log.read_text(errors="replace").splitlines() if failure.search(line)]
     if done.returncode != 0 or bad:
         raise MeasurementError(f"ngspice failed on {path.name}: {bad[:2] or f'exit {done.returncode}'}; see {log}")
+
+
+def compose_deck(template, header, netlist, stdcells=STDCELLS):
+    """A plain bench deck with its ../circuits includes replaced by the sign-off header and netlist."""
+    lines = template.split("\n")
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith((".", "*")):
+        raise MeasurementError("the deck has no title line")
+    circuit = re.compile(r"^\s*\.include\s+\"?\.\./circuits/", re.IGNORECASE)
+    body = [line for line in lines[1:] if not circuit.match(line)]
+    if len(body) == len(lines) - 1:
+        raise MeasurementError("the deck includes no circuit from ../circuits")
+    includes = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{os.path.expandvars(stdcells)}"']
+    return "\n".join([lines[0]] + includes + body)

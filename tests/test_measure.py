@@ -324,6 +324,72 @@ def test_smallest_offset_in_both_orders():
     assert measure.smallest_offset(dict(reversed(list(offsets.items())))) == 0x33
 
 
+def test_worst_signed_in_both_orders():
+    assert measure.worst_signed([0.2, -0.7, 0.5]) == pytest.approx(-0.7)
+    assert measure.worst_signed([0.5, -0.7, 0.2][::-1]) == pytest.approx(-0.7)
+    assert measure.worst_signed([-0.1, 0.3]) == pytest.approx(0.3)
+    assert measure.worst_signed([0.3, -0.1]) == pytest.approx(0.3)
+    with pytest.raises(MeasurementError):
+        measure.worst_signed([])
+    with pytest.raises(MeasurementError):
+        measure.worst_signed([0.1, float("nan")])
+
+
+# front-end readings
+
+def test_time_constant_of_a_pole():
+    assert measure.time_constant(1 / (2 * math.pi * 45e-9)) == pytest.approx(45e-9, rel=1e-12)
+    assert measure.time_constant(2e6) == pytest.approx(2 * measure.time_constant(4e6), rel=1e-12)
+    for bad in (0.0, -3e6, float("nan"), float("inf")):
+        with pytest.raises(MeasurementError):
+            measure.time_constant(bad)
+
+
+def pin_waveform():
+    """Low phase at +1 mV, high phase at -3 mV, with a decision edge every 4 ns from 2 ns."""
+    time = np.arange(0, 42e-9, 10e-12)
+    phase = (time - 2e-9) % 4e-9
+    return time, np.where(phase < 2e-9, -3e-3, 1e-3)
+
+
+def test_cycle_mean_and_edge_reads_a_known_square_wave():
+    time, signal = pin_waveform()
+    mean, edge = measure.cycle_mean_and_edge(time, signal, (6e-9, 38e-9), 4e-9)
+    assert mean == pytest.approx(-1e-3, abs=5e-6)
+    # just before each edge the pins sit in the low phase
+    edge_before = measure.cycle_mean_and_edge(time, signal, (6e-9 - 1e-11, 38e-9 - 1e-11), 4e-9)[1]
+    assert edge_before == pytest.approx(1e-3, abs=1e-9)
+    assert measure.cycle_mean_and_edge(time, -signal, (6e-9, 38e-9), 4e-9)[0] == pytest.approx(1e-3, abs=5e-6)
+
+
+def test_cycle_mean_needs_whole_cycles_inside_the_run():
+    time, signal = pin_waveform()
+    with pytest.raises(MeasurementError):
+        measure.cycle_mean_and_edge(time, signal, (6e-9, 36e-9), 4e-9)
+    with pytest.raises(MeasurementError):
+        measure.cycle_mean_and_edge(time, signal, (30e-9, 46e-9), 4e-9)
+    with pytest.raises(MeasurementError):
+        measure.cycle_mean_and_edge(time, signal[:-1], (6e-9, 38e-9), 4e-9)
+
+
+def test_compose_deck_puts_the_signoff_netlist_in_place_of_the_circuits():
+    template = "bench title\n.include ../circuits/dt_divider.sp\n.include \"../circuits/dt_latch.sp\"\n" \
+               ".include paths_stimulus.inc\nvdd vdd 0 {vdd}\n.end\n"
+    deck = measure.compose_deck(template, "/run/header.spice", "/run/cells.spice", "/kit/cells.spice")
+    lines = deck.split("\n")
+    assert lines[:4] == ["bench title", '.include "/run/header.spice"', '.include "/run/cells.spice"',
+                         '.include "/kit/cells.spice"']
+    assert "../circuits" not in deck
+    assert ".include paths_stimulus.inc" in lines and "vdd vdd 0 {vdd}" in lines
+
+
+def test_compose_deck_without_title_or_circuits_fails():
+    with pytest.raises(MeasurementError, match="title"):
+        measure.compose_deck(".include ../circuits/dt_divider.sp\n.end\n", "h", "n", "s")
+    with pytest.raises(MeasurementError, match="circuit"):
+        measure.compose_deck("bench title\nvdd vdd 0 1\n.end\n", "h", "n", "s")
+
+
 # noise
 
 def test_resistor_gives_4ktr_over_the_band(noise_plot):
@@ -441,16 +507,119 @@ def test_bench_reads_a_planted_series_offset(monkeypatch):
     assert agree.planted_offset({}, 0.137)["planted_error_mv"] <= 0.01 + 1e-9
 
 
+def path_simulator(core, normal, calibration, hysteresis=0.0):
+    """Decisions of a comparator whose offset follows the front-end mode.
+
+    In normal mode a decision-dependent kick lowers the threshold by hysteresis
+    after a 1 and raises it after a 0, so a rising staircase reads offset + hysteresis
+    and a falling one offset - hysteresis.
+    """
+    def simulate(name, schedule, environment, temperature=None, front_end=None):
+        assert front_end in (None, "normal", "cal")
+        offsets = {None: core, "normal": normal, "cal": calibration}[front_end]
+        decided, last = [], 0
+        for level, word in zip(schedule.levels, schedule.words):
+            kick = hysteresis if front_end == "normal" else 0.0
+            threshold = offsets[word] + (kick if last == 0 else -kick)
+            last = int(level > threshold)
+            decided.append(last)
+        return np.array(decided)
+    return simulate
+
+
+def patch_front_end(monkeypatch, simulate, tau=40e-9):
+    monkeypatch.setattr(agree, "PATH_WORDS", [0x0F, 0xF0])
+    monkeypatch.setattr(agree, "simulate", simulate)
+    monkeypatch.setattr(agree, "source_time_constants",
+                        lambda environment, front_end: {"div": tau, "calp": tau, "refn": tau})
+    readings = {"tau": {"div": tau, "calp": tau, "refn": tau}, "pin_mean_mv": 0.0, "pin_edge_mv": 0.0}
+    monkeypatch.setattr(agree, "front_end_readings", lambda name, schedule, environment, front_end: readings)
+
+
 def test_bench_path_difference_keeps_the_sign_of_the_worst(monkeypatch):
+    core = {0x0F: 0.2, 0xF0: 0.9}
     for normal, calibration in (({0x0F: 0.4, 0xF0: 1.1}, {0x0F: -0.5, 0xF0: -0.5}),
                                 ({0x0F: -1.3, 0xF0: 0.2}, {0x0F: 0.1, 0xF0: 0.3})):
-        def simulate(name, schedule, environment, temperature=None, front_end=None):
-            offsets = normal if front_end == "normal" else calibration
-            assert front_end in ("normal", "cal")
-            levels = np.array(schedule.levels)
-            return (levels > np.array([offsets[word] for word in schedule.words])).astype(int)
-
-        monkeypatch.setattr(agree, "simulate", simulate)
-        found = agree.path_difference({})["path_difference_mv"]
+        patch_front_end(monkeypatch, path_simulator(core, normal, calibration))
+        figures = agree.path_difference({})
         expected = max((1.5 * (normal[word] - calibration[word]) for word in normal), key=abs)
-        assert found == pytest.approx(expected, abs=1.5 * agree.STEPS[-1])
+        assert figures["path_difference_mv"] == pytest.approx(expected, abs=1.5 * agree.PATH_STEP)
+        assert figures["hysteresis_mv"] == pytest.approx(0.0, abs=1.5 * agree.PATH_STEP)
+
+
+def test_bench_path_difference_separates_hysteresis(monkeypatch):
+    core = {0x0F: 0.2, 0xF0: -0.4}
+    normal = {0x0F: 0.7, 0xF0: -0.4}
+    calibration = {0x0F: 0.2, 0xF0: -0.4}
+    for hysteresis in (0.15, 0.08):
+        patch_front_end(monkeypatch, path_simulator(core, normal, calibration, hysteresis))
+        figures = agree.path_difference({})
+        # rising reads offset + h, falling offset - h; word 00001111 is the worst, 0.5 mV off at the input
+        assert figures["path_difference_rising_mv"] == pytest.approx(1.5 * (0.5 + hysteresis), abs=1.5 * agree.PATH_STEP)
+        assert figures["path_difference_falling_mv"] == pytest.approx(1.5 * (0.5 - hysteresis), abs=1.5 * agree.PATH_STEP)
+        assert figures["hysteresis_mv"] == pytest.approx(-3.0 * hysteresis, abs=1.5 * agree.PATH_STEP)
+
+
+def test_bench_path_difference_settles_ten_time_constants(monkeypatch):
+    core = {0x0F: 0.0, 0xF0: 0.0}
+    settles = []
+
+    def simulate(name, schedule, environment, temperature=None, front_end=None):
+        if front_end is not None:
+            settles.append(schedule.labels.index(next(label for label in schedule.labels if label is not None)))
+        return path_simulator(core, core, core)(name, schedule, environment, temperature, front_end)
+
+    patch_front_end(monkeypatch, simulate, tau=45e-9)
+    agree.path_difference({})
+    assert settles and min(settles) * agree.PERIOD >= 10 * 45e-9
+    assert min(settles) * agree.PERIOD < 10 * 45e-9 + agree.PERIOD
+    assert len(settles) == 6
+
+
+def test_settle_shorter_than_ten_time_constants_fails(tmp_path):
+    folder = tmp_path / "short"
+    folder.mkdir()
+    (folder / "paths.log").write_text("f_div = 4.0e+06\nf_calp = 4.0e+06\nf_refn = 3.0e+06\n")
+    schedule = agree.Schedule()
+    schedule.add("x", 0x0F, [0.0, 0.1], 0.0, 100)
+    with pytest.raises(agree.BenchError, match="time constants"):
+        agree.front_end_readings("short", schedule, {"SIGNOFF_DIR": str(tmp_path)}, "normal")
+    (folder / "paths.log").write_text("f_div = 4.0e+06\nf_calp = 4.0e+06\n")
+    with pytest.raises(agree.BenchError, match="vrefn"):
+        agree.front_end_readings("short", schedule, {"SIGNOFF_DIR": str(tmp_path)}, "normal")
+
+
+def test_agree_runs_in_groups_of_words(monkeypatch):
+    offsets = {word: 0.1 * index for index, word in enumerate(agree.FIT_WORDS + agree.HELD_OUT_WORDS)}
+    names = []
+    simulator = fake_simulator(lambda word, temperature: offsets[word])
+
+    def simulate(name, schedule, environment, temperature=None, front_end=None):
+        names.append((name, len(set(schedule.words))))
+        return simulator(name, schedule, environment, temperature, front_end)
+
+    monkeypatch.setattr(agree, "simulate", simulate)
+    sections = [(word, word, -agree.COARSE_SPAN, agree.COARSE_SPAN, 0.0) for word in offsets]
+    agree.ramp_passes("test", sections, {})
+    first = [count for name, count in names if "_pass0_" in name]
+    assert len(first) == 4 and max(first) == agree.WORDS_PER_RUN
+    assert len(set(name for name, _ in names)) == len(names)
+
+
+def test_stimulus_of_the_core():
+    schedule = agree.Schedule()
+    schedule.add("x", 0x0F, [-2.0, 4.0], 0.5)
+    environment = {"SIGNOFF_VDD": "1.2", "SIGNOFF_VREF": "0.6", "SIGNOFF_TEMP": "25"}
+    text = agree.stimulus(schedule, environment)
+    lines = " ".join(line.lstrip("+ ") for line in text.split("\n"))
+    # level 4 mV is reached after the falling edge before the third decision
+    assert "vinp inpsrc 0 pwl(0.000000e+00 0.599 8.250000e-09 0.599 8.350000e-09 0.602)" in lines
+    assert "vinn innsrc 0 pwl(0.000000e+00 0.601 " in lines
+    assert "vplant inp inpline pwl(0.000000e+00 0.0005)" in lines
+    assert "vword0 word0 0 pwl(0.000000e+00 1.2)" in lines and "vword7 word7 0 pwl(0.000000e+00 0)" in lines
+    assert ".param t_stop=1.500000e-08" in text and ".param run_temp=25" in text
+    cold = agree.stimulus(schedule, environment, temperature=-40.0, front_end="cal")
+    assert "vstair inp inpselect pwl(0.000000e+00 -0.002 " in " ".join(cold.split("\n"))
+    assert ".param cal_level=1.2" in cold and ".param run_temp=-40" in cold
+    with pytest.raises(agree.BenchError):
+        agree.stimulus(schedule, environment, front_end="nokit")
