@@ -1,6 +1,8 @@
-DAPPLE-TRIP divider: ratio, rail current and ramp lag
+DAPPLE-TRIP divider: ratio, rail current, ramp lag and source time constants
 .include ../circuits/dt_divider.sp
 .include ../circuits/dt_input_select.sp
+.include ../circuits/dt_comparator.sp
+.include ../circuits/dt_latch.sp
 
 * supplies
 vdd vdd 0 {vdd}
@@ -16,18 +18,25 @@ vsense rs vrail 0
 vvref refsrc 0 {vref}
 xrref refsrc vref vss rppd w=2u l=7.5u
 
+* normal mode, loaded by the input select and the comparator in precharge with word 00001111
 xdiv vrail vref vdiv vcalp vrefn vss dt_divider
-
-* next stages: input select in normal mode, four unit gates a side
 xsel vdiv vcalp vrefn vref vss inp inn vdd vss dt_input_select
-xgp1 vss inp vss vss sg13_lv_nmos w=1u l=1u
-xgp2 vss inp vss vss sg13_lv_nmos w=1u l=1u
-xgp3 vss inp vss vss sg13_lv_nmos w=1u l=1u
-xgp4 vss inp vss vss sg13_lv_nmos w=1u l=1u
-xgn1 vss inn vss vss sg13_lv_nmos w=1u l=1u
-xgn2 vss inn vss vss sg13_lv_nmos w=1u l=1u
-xgn3 vss inn vss vss sg13_lv_nmos w=1u l=1u
-xgn4 vss inn vss vss sg13_lv_nmos w=1u l=1u
+xcmp inp inn vss vdd vdd vdd vdd vss vss vss vss dip din vdd vss dt_comparator
+xlat dip din vdd outp outn vdd vss dt_latch
+
+* calibration mode, the same from its own rail source
+vldocal ldocal 0 {vrail}
+xrldocal ldocal vrailcal vss rppd w=4u l=0.6u
+xdivcal vrailcal vref vdivcal vcalpcal vrefncal vss dt_divider
+xselcal vdivcal vcalpcal vrefncal vref vdd inpcal inncal vdd vss dt_input_select
+xcmpcal inpcal inncal vss vdd vdd vdd vdd vss vss vss vss dipcal dincal vdd vss dt_comparator
+xlatcal dipcal dincal vdd outpcal outncal vdd vss dt_latch
+
+* Zero outside the ac runs, which read each node's impedance: vdiv and vrefn in normal mode,
+* vcalp in calibration mode, where the short joins it to vrefncal.
+iprobediv 0 vdiv dc 0 ac 1
+iproberefn 0 vrefn dc 0 ac 0
+iprobecalp 0 vcalpcal dc 0 ac 0
 
 .control
 op
@@ -38,7 +47,44 @@ print ratio
 print ratio_error_mv
 print irail_ua
 
-* The lag is read 1 us into the rising ramp, about 30 time constants, against the ratio held at 1 us.
+* source time constants from the -3 dB point of each impedance
+ac dec 40 100k 1g
+let z3 = vm(vdiv)[0]/sqrt(2)
+meas ac f_div when vm(vdiv)=$&z3
+alter iprobediv acmag=0
+alter iproberefn acmag=1
+ac dec 40 100k 1g
+let z3 = vm(vrefn)[0]/sqrt(2)
+meas ac f_refn when vm(vrefn)=$&z3
+alter iproberefn acmag=0
+alter iprobecalp acmag=1
+ac dec 40 100k 1g
+let z3 = vm(vcalpcal)[0]/sqrt(2)
+meas ac f_calp when vm(vcalpcal)=$&z3
+let tau_vdiv_ns = 1e9/(2*pi*ac1.f_div)
+let tau_vrefn_ns = 1e9/(2*pi*ac2.f_refn)
+let tau_vcalp_ns = 1e9/(2*pi*ac3.f_calp)
+let tau_high = tau_vdiv_ns
+if tau_vrefn_ns > tau_high
+  let tau_high = tau_vrefn_ns
+end
+if tau_vcalp_ns > tau_high
+  let tau_high = tau_vcalp_ns
+end
+let tau_low = tau_vdiv_ns
+if tau_vrefn_ns < tau_low
+  let tau_low = tau_vrefn_ns
+end
+if tau_vcalp_ns < tau_low
+  let tau_low = tau_vcalp_ns
+end
+let tau_spread_pct = 200*(tau_high - tau_low)/(tau_high + tau_low)
+print tau_vdiv_ns
+print tau_vrefn_ns
+print tau_vcalp_ns
+print tau_spread_pct
+
+* The lag is read 1 us into the rising ramp, about 20 time constants, against the ratio held at 1 us.
 tran 2n 4u 0 5n
 meas tran rail_held find v(vrail) at=0.95u
 meas tran div_held find v(vdiv) at=0.95u

@@ -27,8 +27,12 @@ xr13 n1 vrefn vss rppd w=2u l=88u
 xrd1 vss vss vss rppd w=2u l=88u
 xrd2 vss vss vss rppd w=2u l=88u
 
-* kickback filter, 1.02 pF on each node
-xc1 vdiv vss cap_cmim w=26u l=26u
-xc2 vcalp vss cap_cmim w=26u l=26u
-xc3 vrefn vss cap_cmim w=26u l=26u
+* kickback filter, one time constant of 2 Ru and 2.0 pF on every node
+* vdiv is compensated, with R_top*C_top = R_bot*C_bot, so it follows the rail ramp without lag.
+* C_bot counts about 0.44 pF that the input select and the comparator put on vdiv.
+* vcalp and vrefn each carry 2.0 pF with their own share of the select and comparator load.
+xctop vrail vdiv cap_cmim w=29.8u l=29.8u
+xcbot vdiv vss cap_cmim w=12.3u l=12.3u
+xccal vcalp vss cap_cmim w=29.9u l=29.9u
+xcref vrefn vss cap_cmim w=32.6u l=32.6u
 .ends
