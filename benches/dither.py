@@ -56,7 +56,7 @@ def simulate(folder, header, netlist, vdd, levels_mv, noise_line, name):
         f".csparam t_stop={stop:.6e}\n" + level_source([level * 1e-3 for level in levels]) + noise_line)
     raw = folder / "dither.raw"
     raw.unlink(missing_ok=True)
-    measure.run_ngspice(measure.signoff_deck(DECK, header, netlist), folder, name)
+    measure.run_ngspice(measure.compose_deck(DECK.read_text(), header, netlist), folder, name)
 
     plot = measure.read_plot(raw, "tran")
     time = plot.time

@@ -23,7 +23,7 @@ def integration_point(folder, header, netlist, vdd):
     The first stage integrates until the latch stage has taken the decision, so the split
     ends T_int. The fixture then holds dip and din where they stand at mid-integration.
     """
-    measure.run_ngspice(measure.signoff_deck(INTEGRATION_DECK, header, netlist), folder, "integration")
+    measure.run_ngspice(measure.compose_deck(INTEGRATION_DECK.read_text(), header, netlist), folder, "integration")
     plot = measure.read_plot(folder / "integration.raw", "tran")
     time = plot.time
     edges = measure.rising_edges(time, plot.vector("clkc"), vdd / 2)
@@ -45,7 +45,7 @@ def fixture_noise(folder, header, netlist, vtrip, integration_time, series_ohms=
     # no series resistor is a noiseless 1 mOhm
     resistance, noisy = (series_ohms, int(series_noisy)) if series_ohms > 0 else (1e-3, 0)
     (folder / "noise_bias.inc").write_text(f".param vtrip={vtrip:.6f} rseries={resistance:g} rnoisy={noisy}\n")
-    measure.run_ngspice(measure.signoff_deck(FIXTURE_DECK, header, netlist), folder, "fixture")
+    measure.run_ngspice(measure.compose_deck(FIXTURE_DECK.read_text(), header, netlist), folder, "fixture")
     plot = measure.read_plot(folder / "fixture.raw", "noise")
     return measure.integrated_noise(plot.scale, np.abs(plot.vector("inoise_spectrum")), integration_time)
 

@@ -72,7 +72,7 @@ def noise_source(sigma, seed, name="vnoise inp inp_select", end=CAL_END):
 
 
 def compose(folder, header, netlist, noise_line):
-    text = measure.signoff_deck(DECK, header, netlist)
+    text = measure.compose_deck(DECK.read_text(), header, netlist)
     if not re.search(rf"(?m)^\.include {re.escape(NOISE_INCLUDE)}$", text):
         raise BenchError(f"trip.sp does not include {NOISE_INCLUDE}")
     (folder / NOISE_INCLUDE).write_text(noise_line)

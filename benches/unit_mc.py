@@ -51,7 +51,7 @@ def main():
     _, level = noise.integration_point(folder, header, netlist, vdd)
 
     (folder / "unit_mc_bias.inc").write_text(f".param vmid={level:.6f}\n")
-    measure.run_ngspice(measure.signoff_deck(DECK, header, netlist), folder, "unit_mc")
+    measure.run_ngspice(measure.compose_deck(DECK.read_text(), header, netlist), folder, "unit_mc")
     units = np.array([currents(folder, f"unit{unit}") for unit in range(measure.UNITS)])
     # four units a side, each side's gates moved by half the tilt
     transconductance = float(np.mean(np.abs(currents(folder, "tilted") - currents(folder, "balanced")))) / (2 * TILT)
