@@ -47,7 +47,7 @@ signoff: rtl layout
 
 # each block's shortest bench once, with passives against transistors at opposite ends
 CROSSING_BENCHES := delay noise divider switch word_change
-crossings: rtl
+crossings: rtl layout
 	mkdir -p $(BUILD)/crossings
 	cat $(SIGNOFF_CONFIG) benches/crossings.toml.in > $(BUILD)/crossings/crossings.toml
 	signoff sim $(BUILD)/crossings/crossings.toml $(CROSSING_BENCHES) --corner fast_passives_slow,slow_passives_fast \
