@@ -161,8 +161,8 @@ cell_width = cell_right - cell_left
 # inp and inn, and a and ab exchanged, so both nets of each pair see the same neighbours. Each pair of
 # tracks crosses over at the centre.
 tracks = {
-    "tail": y_unit + unit_finger / 2,
-    "switch_low": y_switch + 0.2, "switch_high": switch_top - 0.2,
+    "tail": y_unit + 0.22,
+    "switch_low": unit_top + 0.15, "switch_high": switch_top - 0.2,
     "gate_n_low": y_gate_n + 0.2, "gate_n_high": gate_n_top - 0.2,
     "gate_p_low": y_gate_p + 0.2, "gate_p_high": gate_p_top - 0.2,
 }
@@ -216,7 +216,9 @@ def unit_column(name, dummy=False, exchanged=False):
 
     # drain switches: dip | a | d | ab | din
     switch = drain_switch.place(cell, 0, y_switch)
+    # the low track runs below the switch, a micron from the high one, to keep dip and din apart
     via1(cell, switch.strip_x(0), tracks["switch_low"])
+    box(cell, "metal1", switch.strips[0].left, tracks["switch_low"], switch.strips[0].right, y_switch)
     via1(cell, switch.strip_x(2), tracks["switch_high"])
     box(cell, "metal1", middle - 0.08, unit_top, middle + 0.08, y_switch)
 
@@ -270,23 +272,25 @@ def unit_column(name, dummy=False, exchanged=False):
     return cell
 
 
-def crossover(cell, low, high, end):
-    # the low track's net climbs on Metal3 to the high track of the right half, the high track's net
-    # steps down on Metal2 to the low track
-    box(cell, "metal2", -end, low - 0.1, -0.555, low + 0.1)
-    via2(cell, -0.7, low)
-    box(cell, "metal3", -0.85, low - 0.1, 0.8, low + 0.1)
-    box(cell, "metal3", 0.6, low - 0.1, 0.8, high + 0.15)
-    via2(cell, 0.7, high)
-    box(cell, "metal2", 0.555, high - 0.1, end, high + 0.1)
-    box(cell, "metal2", -end, high - 0.1, -0.1, high + 0.1)
-    box(cell, "metal2", -0.3, low - 0.1, -0.1, high + 0.1)
-    box(cell, "metal2", -0.3, low - 0.1, end, low + 0.1)
+def crossover(cell, hop, other, end):
+    # The net on track hop in the left half climbs to Metal3 and crosses to track other in the right
+    # half, over the other net's Metal2 step at the centre. The two rows hop opposite nets, so dip and
+    # din each carry one Metal3 crossing.
+    box(cell, "metal2", -end, hop - 0.1, -0.355, hop + 0.1)
+    via2(cell, -0.5, hop)
+    box(cell, "metal3", -0.645, hop - 0.1, 0.1, hop + 0.1)
+    box(cell, "metal3", -0.1, min(hop, other) - 0.1, 0.1, max(hop, other) + 0.1)
+    box(cell, "metal3", -0.1, other - 0.1, 0.645, other + 0.1)
+    via2(cell, 0.5, other)
+    box(cell, "metal2", 0.355, other - 0.1, end, other + 0.1)
+    box(cell, "metal2", -end, other - 0.1, 0.1, other + 0.1)
+    box(cell, "metal2", -0.1, min(hop, other) - 0.1, 0.1, max(hop, other) + 0.1)
+    box(cell, "metal2", -0.1, hop - 0.1, end, hop + 0.1)
 
 
-def row(name, dummy):
+def row(name, dummy, hop_high=False):
     cell = layout.create_cell(name)
-    normal, exchanged = unit_column(name + "_unit"), unit_column(name + "_unit_exchanged", exchanged=True)
+    normal, exchanged = units
     flip = pya.DTrans.M90
     places = [(normal, pya.DTrans(-cell_right - cell_width, 0)), (normal, pya.DTrans(-cell_right, 0)),
               (exchanged, pya.DTrans(flip, cell_right, 0)), (exchanged, pya.DTrans(flip, cell_right + cell_width, 0)),
@@ -302,7 +306,8 @@ def row(name, dummy):
         via2(cell, side * trunk["tail"], tracks["tail"])
     for low, high, outer in (("switch_low", "switch_high", "dip"), ("gate_n_low", "gate_n_high", "inp"),
                              ("gate_p_low", "gate_p_high", "inp")):
-        crossover(cell, tracks[low], tracks[high], trunk[outer] + 0.15)
+        hop, other = (high, low) if hop_high else (low, high)
+        crossover(cell, tracks[hop], tracks[other], trunk[outer] + 0.15)
         for slot in (low, high):
             if track_nets[slot] in trunk:
                 via2(cell, -trunk[track_nets[slot]], tracks[slot])
@@ -321,9 +326,11 @@ def row(name, dummy):
 
 top = layout.create_cell("dt_comparator")
 dummy_cell = unit_column("dt_comparator_dummy", dummy=True)
-row_cell, columns = row("dt_comparator_row", dummy_cell)
-top.insert(pya.DCellInstArray(row_cell.cell_index(), pya.DTrans()))
-top.insert(pya.DCellInstArray(row_cell.cell_index(), pya.DTrans(pya.DTrans.M0, 0, 0)))
+units = unit_column("dt_comparator_unit"), unit_column("dt_comparator_unit_exchanged", exchanged=True)
+upper_row, columns = row("dt_comparator_top", dummy_cell)
+lower_row, _ = row("dt_comparator_bottom", dummy_cell, hop_high=True)
+top.insert(pya.DCellInstArray(upper_row.cell_index(), pya.DTrans()))
+top.insert(pya.DCellInstArray(lower_row.cell_index(), pya.DTrans(pya.DTrans.M0, 0, 0)))
 
 # centre substrate tie, shared by both rows
 box(top, "activ", -array_half, -0.2, array_half, 0.2)

@@ -15,7 +15,10 @@ Exchanging dip and din, and inp and inn, in the bottom row balanced the dip and 
 above).
 
 Fix: each row is now mirrored left to right with dip and din, inp and inn, and a and ab exchanged in the
-right half, and each pair of tracks crosses over at the array centre. The layout is then symmetric about
-its vertical axis under that exchange, apart from the crossovers. The extraction gives 12.09 fF on dip
-against 12.10 fF on din, and 2.35 fF from dip and din into inp against 2.31 fF into inn. The integration
-bench decides both polarities correctly at 1 mV (133 ps at typical, 204 ps at slow_cold, extracted).
+right half, and each pair of tracks crosses over at the array centre. One net of a pair hops over the
+other on Metal3 there, and the two rows hop opposite nets, so the layout is symmetric under that exchange.
+The dip track was also moved below the drain switches, a micron from the din track, which cut the
+coupling between them from 4.3 fF to 1.9 fF. The extraction now gives 10.74 fF on both dip and din,
+1.61 fF from dip into inn and from din into inp, and 0.73 fF from dip into inp and from din into inn.
+The integration bench decides both polarities correctly at 1 mV (135 ps at typical, 207 ps at slow_cold,
+extracted).
