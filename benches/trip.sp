@@ -70,7 +70,9 @@ btrip trip_flag 0 v = (time > {t_ramp}) ? v(outp)/{vdd} : 0
 .csparam t_early_from={t_ramp-140n}
 .csparam t_early_to={t_ramp-100n}
 .csparam t_late_from={t_ramp-40n}
-.option method=gear reltol=1e-3
+* rshunt gives every node 1 TOhm to ground, far below any leakage that matters here. Without it the
+* extracted comparator stopped at slow_cold with a time step too small during reset.
+.option method=gear reltol=1e-3 rshunt=1e12
 .control
 save clk vrail outp outn cal done resolved trip_flag a0 a1 a2 a3 a4 a5 a6 a7 inp inn vdd#branch vrail#branch
 stop when v(trip_flag) > 0.5
@@ -83,8 +85,9 @@ meas tran i_vdd avg i(vdd) from=$&t_idle to=$&t_ramp
 meas tran i_rail avg i(vrail) from=$&t_idle to=$&t_ramp
 meas tran rail_power avg v(vrail) from=$&t_idle to=$&t_ramp
 meas tran resolved_level find v(resolved) at=$&t_read
-meas tran diff_early avg v(inp,inn) from=$&t_early_from to=$&t_early_to
-meas tran diff_late avg v(inp,inn) from=$&t_late_from to=$&t_ramp
+let pin_difference = v(inp) - v(inn)
+meas tran diff_early avg pin_difference from=$&t_early_from to=$&t_early_to
+meas tran diff_late avg pin_difference from=$&t_late_from to=$&t_ramp
 meas tran bit0 find v(a0) at=$&t_read
 meas tran bit1 find v(a1) at=$&t_read
 meas tran bit2 find v(a2) at=$&t_read

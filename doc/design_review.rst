@@ -5,6 +5,8 @@ The plan was reviewed once before design work, by reviewers who had only the
 specification and the plan. Findings R1 to R12 come from that review. S1 and S2
 come from a second reading of the plan. W1 and W2 were found while the first
 channel was simulated and are kept here because they change the architecture.
+C1 to C6 come from the review of the first channel, which read its netlists,
+benches and pending list and the logs of one clean-clone CI run.
 A case marked open is listed in ``signoff/pending``.
 
 .. list-table::
