@@ -70,7 +70,7 @@ btrip trip_flag 0 v = (time > {t_ramp}) ? v(outp)/{vdd} : 0
 .csparam t_early_from={t_ramp-140n}
 .csparam t_early_to={t_ramp-100n}
 .csparam t_late_from={t_ramp-40n}
-* rshunt gives every node 1 TOhm to ground, far below any leakage that matters here. Without it the
+* rshunt gives every node 1 TOhm to ground, under 1 pA, far less than the devices leak. Without it the
 * extracted comparator stopped at slow_cold with a time step too small during reset.
 .option method=gear reltol=1e-3 rshunt=1e12
 .control
