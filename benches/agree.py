@@ -228,6 +228,14 @@ def front_end_readings(name, schedule, environment, front_end):
         raise BenchError(f"{name}: {settle} settle cycles are fewer than {SOURCE_SETTLE} source time "
                          f"constants of {used * 1e9:.1f} ns")
 
+    log = (folder / "paths.log").read_text(errors="replace")
+    levels = {}
+    for key in ("rail_dc", "ref_dc"):
+        match = re.search(rf"(?m)^{key}\s*=\s*(\S+)", log)
+        if not match:
+            raise BenchError(f"{name}: no {key} in paths.log")
+        levels[key] = float(match[1])
+
     plot = measure.read_plot(folder / "paths.raw", "transient")
     first = settle - PIN_CYCLES
     if first < 0:
@@ -235,7 +243,9 @@ def front_end_readings(name, schedule, environment, front_end):
     window = (schedule.edge(first), schedule.edge(settle))
     front = plot.vector("inpselect") - plot.vector("inn")
     mean, sampled = measure.cycle_mean_and_edge(plot.time, front, window, PERIOD)
-    return {"tau": taus, "pin_mean_mv": 1e3 * mean, "pin_edge_mv": 1e3 * sampled}
+    # the channel's own input in normal mode, 2/3 of the rail pin against the reference pin
+    rail_input = 1e3 * (levels["rail_dc"] / RAIL_GAIN - levels["ref_dc"])
+    return {"tau": taus, "pin_mean_mv": 1e3 * mean, "pin_edge_mv": 1e3 * sampled, "rail_input_mv": rail_input}
 
 
 def run_groups(name, groups, environment, temperature, front_end, readings, workers, settle):
@@ -415,6 +425,12 @@ def path_difference(environment, workers=WORKERS):
         points.update(ramp_pass(f"{mode}", mine, environment, None, mode, group=lambda label: label,
                                 readings=readings, workers=workers, settle=settle))
 
+    # A normal-mode 50 % point is the staircase that cancels the channel's offset with the rail pin
+    # at 1.5 times the reference pin, so the divider's own error counts and the bench rail's drop
+    # does not. In calibration both inputs come from the reference pin.
+    for mode, direction, word in list(points):
+        if mode == "normal":
+            points[(mode, direction, word)] += readings[(mode, direction, word)]["rail_input_mv"]
     calibration = {word: points[("cal", "rising", word)] for word in PATH_WORDS}
     for word in PATH_WORDS:
         print(f"* word {word:08b}: {coarse[word]:+.4f} mV on the core alone, normal "
@@ -438,6 +454,8 @@ def path_difference(environment, workers=WORKERS):
             values = [readings[(mode, direction, word)] for word in PATH_WORDS]
             figures[f"pin_mean_{mode}_{direction}_mv"] = measure.worst_signed([v["pin_mean_mv"] for v in values])
             figures[f"pin_edge_{mode}_{direction}_mv"] = measure.worst_signed([v["pin_edge_mv"] for v in values])
+    figures["rail_input_mv"] = measure.worst_signed(
+        [readings[("normal", "rising", word)]["rail_input_mv"] for word in PATH_WORDS])
     figures["tau_div_ns"] = 1e9 * taus["normal"]["div"]
     figures["tau_refn_ns"] = 1e9 * taus["normal"]["refn"]
     figures["tau_calp_ns"] = 1e9 * taus["cal"]["calp"]

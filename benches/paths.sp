@@ -62,6 +62,13 @@ iproberefn 0 vrefn dc 0 ac 0
 .control
 option temp=$&run_temp
 
+* rail and reference at the channel's pins, without the clock
+op
+let rail_dc = v(vrail)
+let ref_dc = v(vref)
+print rail_dc
+print ref_dc
+
 * source time constants from the -3 dB point of each node's impedance
 ac dec 20 100k 1g
 let z3 = vm(vdiv)[0]/sqrt(2)

@@ -27,12 +27,13 @@ xr13 n1 vrefn vss rppd w=2u l=88u
 xrd1 vss vss vss rppd w=2u l=88u
 xrd2 vss vss vss rppd w=2u l=88u
 
-* kickback filter, one time constant of 2 Ru and 2.0 pF on every node
+* kickback filter, one time constant of about 60 ns on every node
 * vdiv is compensated, with R_top*C_top = R_bot*C_bot, so it follows the rail ramp without lag.
-* C_bot counts about 0.44 pF that the input select and the comparator put on vdiv.
-* vcalp and vrefn each carry 2.0 pF with their own share of the select and comparator load.
-xctop vrail vdiv cap_cmim w=29.8u l=29.8u
-xcbot vdiv vss cap_cmim w=12.3u l=12.3u
-xccal vcalp vss cap_cmim w=29.9u l=29.9u
-xcref vrefn vss cap_cmim w=32.6u l=32.6u
+* C_bot is the 0.88 pF that the input select and the comparator put on vdiv, its differential filter
+* included, so no capacitor of its own. vrefn carries the same 2.63 pF to AC ground. vcalp is
+* joined to vrefn in calibration, and its 2.23 pF gives the pair the same time constant through
+* the 1 kOhm of the reference.
+xctop vrail vdiv cap_cmim w=34.2u l=34.2u
+xccal vcalp vss cap_cmim w=38.5u l=38.5u
+xcref vrefn vss cap_cmim w=34.5u l=34.5u
 .ends

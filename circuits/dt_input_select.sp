@@ -37,19 +37,42 @@ xb2p mc calb inp mc sg13_lv_pmos w=60u l=0.13u ng=6
 xsbn mc calb vref vss sg13_lv_nmos w=2u l=0.13u
 xsbp mc calh vref vdd sg13_lv_pmos w=4u l=0.13u
 
+* always-on drive for the vrefn path
+* The kick of every decision couples through the channel of each on gate into its gate node. calb
+* and calh come from small inverters and follow part of it, so gates on ideal rails would make the
+* vrefn path stiffer than the other and the two pins would move apart for the first 100 ps of each
+* integration. onh and onl are built as calb and calh, with the same drivers and the same gates.
+xo1n onl vdd vss vss sg13_lv_nmos w=2u l=0.13u
+xo1p onl vdd vdd vdd sg13_lv_pmos w=4u l=0.13u
+xo2n onh vss vss vss sg13_lv_nmos w=2u l=0.13u
+xo2p onh vss vdd vdd sg13_lv_pmos w=4u l=0.13u
+
 * vrefn to inn, always on
-xc1n vrefn vdd mn vss sg13_lv_nmos w=10u l=0.13u
-xc1p vrefn vss mn mn sg13_lv_pmos w=60u l=0.13u ng=6
-xc2n mn vdd inn vss sg13_lv_nmos w=10u l=0.13u
-xc2p mn vss inn mn sg13_lv_pmos w=60u l=0.13u ng=6
+xc1n vrefn onh mn vss sg13_lv_nmos w=10u l=0.13u
+xc1p vrefn onl mn mn sg13_lv_pmos w=60u l=0.13u ng=6
+xc2n mn onh inn vss sg13_lv_nmos w=10u l=0.13u
+xc2p mn onl inn mn sg13_lv_pmos w=60u l=0.13u ng=6
 
 * off dummies
 * xscn and xscp copy the midpoint hold of the other paths. xdn and xdp copy the off inner gate that
 * inp always carries, well on the far side as there, so inn gets the same capacitance and leakage.
-xscn mn vss vref vss sg13_lv_nmos w=2u l=0.13u
-xscp mn vdd vref vdd sg13_lv_pmos w=4u l=0.13u
-xdn inn vss vref vss sg13_lv_nmos w=10u l=0.13u
-xdp inn vdd vref vref sg13_lv_pmos w=60u l=0.13u ng=6
+xscn mn onl vref vss sg13_lv_nmos w=2u l=0.13u
+xscp mn onh vref vdd sg13_lv_pmos w=4u l=0.13u
+xdn inn onl vref vss sg13_lv_nmos w=10u l=0.13u
+xdp inn onh vref vref sg13_lv_pmos w=60u l=0.13u ng=6
+
+* gate loads that calb and calh carry besides their own path
+* onh gets the other off PMOS gates and the on hold gate of calb and the next inverter's input,
+* onl the other off NMOS gates and the on hold gate of calh. xlhs and xlls copy the short, whose
+* terminals move with both pins. The others sit on vref.
+xlhs inp onh inn vdd sg13_lv_pmos w=60u l=0.13u ng=6
+xlh1 vref onh vref vref sg13_lv_pmos w=60u l=0.13u ng=6
+xlh2 vref onh vref vss sg13_lv_nmos w=2u l=0.13u
+xlh3n onhd onh vss vss sg13_lv_nmos w=2u l=0.13u
+xlh3p onhd onh vdd vdd sg13_lv_pmos w=4u l=0.13u
+xlls inp onl inn vss sg13_lv_nmos w=10u l=0.13u
+xll1 vref onl vref vss sg13_lv_nmos w=10u l=0.13u
+xll2 vref onl vref vdd sg13_lv_pmos w=4u l=0.13u
 
 * inputs shorted while cal is high
 * Every word change moves switch charge from one input to the other, and the 23 kOhm sources
@@ -57,4 +80,11 @@ xdp inn vdd vref vref sg13_lv_pmos w=60u l=0.13u ng=6
 * comparator's own offset as the only differential that the counts see.
 xeqn inp calh inn vss sg13_lv_nmos w=10u l=0.13u
 xeqp inp calb inn vdd sg13_lv_pmos w=60u l=0.13u ng=6
+
+* differential filter at the pins, 0.4 pF
+* It holds inp - inn while each decision's kick is still being drawn from the two sources, which
+* answer at different speeds because vdiv hangs on the rail through its compensation capacitor.
+* Two halves with their plates swapped give each pin the same bottom-plate load.
+xcd1 inp inn cap_cmim w=11.6u l=11.6u
+xcd2 inn inp cap_cmim w=11.6u l=11.6u
 .ends

@@ -527,12 +527,13 @@ def path_simulator(core, normal, calibration, hysteresis=0.0):
     return simulate
 
 
-def patch_front_end(monkeypatch, simulate, tau=40e-9):
+def patch_front_end(monkeypatch, simulate, tau=40e-9, rail_input=0.0):
     monkeypatch.setattr(agree, "PATH_WORDS", [0x0F, 0xF0])
     monkeypatch.setattr(agree, "simulate", simulate)
     monkeypatch.setattr(agree, "source_time_constants",
                         lambda environment, front_end: {"div": tau, "calp": tau, "refn": tau})
-    readings = {"tau": {"div": tau, "calp": tau, "refn": tau}, "pin_mean_mv": 0.0, "pin_edge_mv": 0.0}
+    readings = {"tau": {"div": tau, "calp": tau, "refn": tau}, "pin_mean_mv": 0.0, "pin_edge_mv": 0.0,
+                "rail_input_mv": rail_input}
     monkeypatch.setattr(agree, "front_end_readings", lambda name, schedule, environment, front_end: readings)
 
 
@@ -545,6 +546,18 @@ def test_bench_path_difference_keeps_the_sign_of_the_worst(monkeypatch):
         expected = max((1.5 * (normal[word] - calibration[word]) for word in normal), key=abs)
         assert figures["path_difference_mv"] == pytest.approx(expected, abs=1.5 * agree.PATH_STEP)
         assert figures["hysteresis_mv"] == pytest.approx(0.0, abs=1.5 * agree.PATH_STEP)
+
+
+def test_bench_path_difference_counts_the_rail_pin(monkeypatch):
+    # a rail pin 0.2 mV low at the input lowers the normal-mode offset through the divider by as much
+    core = {0x0F: 0.2, 0xF0: 0.9}
+    normal = {0x0F: 0.4, 0xF0: 1.1}
+    calibration = {0x0F: 0.3, 0xF0: 1.0}
+    for rail_input, expected in ((-0.2, 1.5 * (0.1 - 0.2)), (0.3, 1.5 * (0.1 + 0.3))):
+        patch_front_end(monkeypatch, path_simulator(core, normal, calibration), rail_input=rail_input)
+        figures = agree.path_difference({})
+        assert figures["path_difference_mv"] == pytest.approx(expected, abs=1.5 * agree.PATH_STEP)
+        assert figures["rail_input_mv"] == pytest.approx(rail_input)
 
 
 def test_bench_path_difference_separates_hysteresis(monkeypatch):
