@@ -1,19 +1,61 @@
-Normal-mode offset differs from calibration-mode offset (open)
-==============================================================
+Normal-mode offset differs from calibration-mode offset
+=======================================================
 
-The paths bench measures the offset of two words by the same coarse-to-fine ramp, placed in the inp line
-after the input select, once with the select in normal mode (inp from vdiv, inn from vrefn, each on its
-own 2 Ru and 1 pF source) and once in calibration mode (inputs shorted, on vcalp and vrefn). In the
-clean-clone CI run on commit a05e544 (schematic, nominal models), at typical word 00001111 read +0.07 mV
-in normal mode and -0.50 mV in calibration mode, and word 11110000 read +1.05 mV and -0.50 mV. Referred
-to the rail that is up to 2.3 mV against the 0.3 mV line of the design review, and the same run gave
-0.89 mV at slow, 0.26 mV at slow_cold and 5.4 mV at fast. It matches the positive trip errors of 1.3 to 1.7 mV seen in most trip runs.
+The paths bench measures the offset of a word through the divider and input select, once in normal mode
+(inp from vdiv, inn from vrefn) and once in calibration mode (inputs shorted, on vcalp and vrefn), by the
+coarse-to-fine ramp placed in the inp line after the select. In the clean-clone CI run on commit a05e544
+(schematic, nominal models) the difference referred to the rail was 2.3 mV at typical, 0.89 mV at slow,
+0.26 mV at slow_cold and 5.4 mV at fast, against the 0.3 mV line of the design review.
 
-Cause, as far as measured: in normal mode the kickback of each decision lands on two separate
-high-impedance sources, and the residue it leaves differs with the units on each side. In calibration the
-short between the inputs, added against the word-change charge pump, hides that residue, so the
-calibration does not see it.
+First cause, in the bench: every word change moved all eight units after one settle cycle, while the
+2 Ru and 1 pF sources need about 7 cycles a time constant to shed the word-change charge, and the two
+words were read in one run. The bench now gives each word, mode and ramp direction its own run that holds
+the first level for 10 source time constants, read from the same deck's ac run. Normal mode is read with
+the staircase rising and falling. With the first compensated divider (2 pF on every node) this gave, at
+typical, +0.78 mV at the rail in both directions and no hysteresis within the 0.04 mV step, and words
+00001111 and 11110000 read alike to the last digit.
 
-Not fixed yet. Candidate fixes are a short in normal mode too between decisions (which would need its
-own timing review), lower kickback into the gate switches, or calibrating with the short released for the
-last decisions of each word.
+Second cause, in the input select: the kick of each decision is about 15 fC on each input, and during the
+first 100 ps of the integration the pins split by 2 mV, inp below inn. Feeding the comparator's inp from
+the select's inn output flipped the sign, so the select made it. The gates of the vdiv and vcalp paths
+sit on calb and calh, which come from 2 um and 4 um inverters and follow part of the kick through the
+60 um PMOS channels, while the always-on vrefn path had its gates on the ideal rails. The vrefn path now
+gets onh and onl from copies of those inverters, loaded with copies of every other gate on calb and calh.
+That brought the split to 0.7 mV and the difference to +0.42 mV rising and +0.36 mV falling.
+
+Third cause, in the divider: the compensation capacitor hangs vdiv on the rail, whose 10 Ohm in the
+bench answers the kick, so vdiv still moved twice as far as vrefn in the first 100 ps. With the rail
+stiff or the capacitor to ground instead, vdiv and vrefn moved alike. A 0.4 pF differential filter
+between the pins (two halves, plates swapped) holds inp - inn while the sources answer, and the divider
+was recomputed for the 0.88 pF that vdiv then carries.
+
+The bench also refers the normal-mode point to the channel's own input, 2/3 of the rail pin against the
+reference pin. Without that the 88 uV that the divider's 8.8 uA drops across the bench rail's 10 Ohm
+read as 0.09 mV of path difference.
+
+Result on the schematic with nominal models, word 00001111, from ``python3 benches/agree.py --paths
+--workers 2`` run at each corner with signoff's model sections, outside signoff. Path difference and
+hysteresis are referred to the rail, the pin differential to the input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rising (mV)
+     - falling (mV)
+     - hysteresis (mV)
+     - pins before the edge, normal (mV)
+   * - typ
+     - -0.028
+     - -0.028
+     - 0.00
+     - -0.073
+   * - slow
+     - -0.091
+     - -0.151
+     - -0.06
+     - -0.062
+
+The mean of inp - inn over a cycle is the DC input (the rail pin's drop) and nothing more, because the
+kick is capacitive and returned at precharge. What differs between the modes is how the pins move during
+the first 200 ps after the edge, which only the decision sees.

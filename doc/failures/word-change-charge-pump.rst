@@ -14,3 +14,7 @@ every 16 ns, so the calibration measures the comparator against a false input.
 Fix: ``dt_input_select`` shorts inp and inn while cal is high, which is what the counts should see in any
 case. The gate switches went back to 1 um and 2 um. Both trip runs at typical then gave +0.08 mV and
 +1.52 mV.
+
+With the short kept, the paths bench reads the calibration-mode offset within 0.03 mV (at the rail) of
+the normal-mode offset at typical, once the vrefn path's gate drive and the pins' differential filter
+are in (failure note "Normal-mode offset differs from calibration-mode offset"), so the short stays.

@@ -1,0 +1,28 @@
+Paths bench run time
+====================
+
+The first paths bench used 3052 core-seconds over the four corners in CI, and one agree run took 952 to
+1448 s, both single ngspice runs. Each settle of 10 source time constants costs 120 to 190 cycles once the
+sources carry about 2.6 pF, and a cycle of the front end and core takes about 1.5 s of one core, so four
+coarse-to-fine passes of two words in two modes and two directions would have needed about an hour of one
+core at every corner.
+
+Fix: the paths bench first reads each word on the core alone from 100 Ohm, which needs no settle, and
+then gives every word, mode and direction one run with a single staircase of 0.04 mV steps over 2 mV
+about that point, after its settle. On nominal models every word with four units a side is the same
+circuit, and 00001111 and 11110000 read the same to the last digit, so the bench reads one word.
+Calibration mode is read rising only, because the short leaves no decision-dependent differential. The
+runs of a pass go to parallel ngspice workers, one folder and one thread each, at most four at once, and
+each bench prints its own core-seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - workers
+     - wall (s)
+     - core-seconds
+   * - paths, typ
+     - 2
+     - 700
+     - 895
