@@ -61,6 +61,8 @@ SOURCE_SETTLE = 10
 PROBE_CYCLES = 2
 # pin differentials are read over the last cycles of the settle
 PIN_CYCLES = 8
+# 10 source time constants at typical, for the sample stimulus
+SAMPLE_SETTLE_CYCLES = 160
 
 # the word-offset runs also fail on these words anywhere in a log line, beyond measure's rule
 FAILURE = re.compile(r"error|abort|too small|singular", re.IGNORECASE)
@@ -403,8 +405,11 @@ def path_difference(environment, workers=WORKERS):
     source time constants. Normal mode is read with the staircase rising and
     falling, so that decision-dependent kickback shows as their difference.
     """
+    # the probes run beside the core's passes, which take one worker
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(workers - 1, len(PATH_DIRECTIONS)))) as pool:
         probes = {mode: pool.submit(source_time_constants, environment, mode) for mode in PATH_DIRECTIONS}
+        if workers < 2:
+            concurrent.futures.wait(probes.values())
         coarse = ramp_passes("core", [(word, word, -COARSE_SPAN, COARSE_SPAN, 0.0) for word in PATH_WORDS],
                              environment, group=lambda label: label, workers=1)
         taus = {mode: probe.result() for mode, probe in probes.items()}
@@ -418,12 +423,20 @@ def path_difference(environment, workers=WORKERS):
                 label = (mode, direction, word)
                 levels = measure.fine_window(coarse[word], 2 * PATH_WINDOW, PATH_STEP, 0.0)
                 sections[label] = (word, levels[::-1] if direction == "falling" else levels, 0.0)
-    readings = {}
-    points = {}
-    for mode in PATH_DIRECTIONS:
+    # both modes at once when the workers allow, each with its share of them
+    readings, points = {}, {}
+    runs = {mode: len(directions) * len(PATH_WORDS) for mode, directions in PATH_DIRECTIONS.items()}
+    shares = {mode: max(1, min(count, workers * count // sum(runs.values()))) for mode, count in runs.items()}
+    together = sum(shares.values()) <= workers
+
+    def read_mode(mode):
         mine = {label: section for label, section in sections.items() if label[0] == mode}
-        points.update(ramp_pass(f"{mode}", mine, environment, None, mode, group=lambda label: label,
-                                readings=readings, workers=workers, settle=settle))
+        return ramp_pass(mode, mine, environment, None, mode, group=lambda label: label, readings=readings,
+                         workers=shares[mode] if together else workers, settle=settle)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs) if together else 1) as pool:
+        for found in pool.map(read_mode, list(PATH_DIRECTIONS)):
+            points.update(found)
 
     # A normal-mode 50 % point is the staircase that cancels the channel's offset with the rail pin
     # at 1.5 times the reference pin, so the divider's own error counts and the bench rail's drop
@@ -467,7 +480,7 @@ def path_difference(environment, workers=WORKERS):
 def sample_stimulus(folder, environment, front_end):
     schedule = Schedule()
     levels = measure.staircase(-COARSE_SPAN, COARSE_SPAN, STEPS[0])
-    settle = SETTLE_CYCLES if front_end is None else 100
+    settle = SETTLE_CYCLES if front_end is None else SAMPLE_SETTLE_CYCLES
     schedule.add(0x0F, 0x0F, levels, 0.0, settle)
     kind = "agree" if front_end is None else "paths"
     path = pathlib.Path(folder) / f"{kind}_stimulus.inc"

@@ -600,6 +600,10 @@ def test_settle_shorter_than_ten_time_constants_fails(tmp_path):
     (folder / "paths.log").write_text("f_div = 4.0e+06\nf_calp = 4.0e+06\n")
     with pytest.raises(agree.BenchError, match="vrefn"):
         agree.front_end_readings("short", schedule, {"SIGNOFF_DIR": str(tmp_path)}, "normal")
+    # long enough, but the log lacks the rail pin's level
+    (folder / "paths.log").write_text("f_div = 4.0e+06\nf_calp = 4.0e+06\nf_refn = 4.0e+06\nref_dc = 0.6\n")
+    with pytest.raises(agree.BenchError, match="rail_dc"):
+        agree.front_end_readings("short", schedule, {"SIGNOFF_DIR": str(tmp_path)}, "normal")
 
 
 def test_agree_runs_in_groups_of_words(monkeypatch):
