@@ -61,6 +61,8 @@ SOURCE_SETTLE = 10
 PROBE_CYCLES = 2
 # pin differentials are read over the last cycles of the settle
 PIN_CYCLES = 8
+# 10 source time constants at typical, for the sample stimulus
+SAMPLE_SETTLE_CYCLES = 160
 
 # the word-offset runs also fail on these words anywhere in a log line, beyond measure's rule
 FAILURE = re.compile(r"error|abort|too small|singular", re.IGNORECASE)
@@ -228,6 +230,14 @@ def front_end_readings(name, schedule, environment, front_end):
         raise BenchError(f"{name}: {settle} settle cycles are fewer than {SOURCE_SETTLE} source time "
                          f"constants of {used * 1e9:.1f} ns")
 
+    log = (folder / "paths.log").read_text(errors="replace")
+    levels = {}
+    for key in ("rail_dc", "ref_dc"):
+        match = re.search(rf"(?m)^{key}\s*=\s*(\S+)", log)
+        if not match:
+            raise BenchError(f"{name}: no {key} in paths.log")
+        levels[key] = float(match[1])
+
     plot = measure.read_plot(folder / "paths.raw", "transient")
     first = settle - PIN_CYCLES
     if first < 0:
@@ -235,7 +245,9 @@ def front_end_readings(name, schedule, environment, front_end):
     window = (schedule.edge(first), schedule.edge(settle))
     front = plot.vector("inpselect") - plot.vector("inn")
     mean, sampled = measure.cycle_mean_and_edge(plot.time, front, window, PERIOD)
-    return {"tau": taus, "pin_mean_mv": 1e3 * mean, "pin_edge_mv": 1e3 * sampled}
+    # the channel's own input in normal mode, 2/3 of the rail pin against the reference pin
+    rail_input = 1e3 * (levels["rail_dc"] / RAIL_GAIN - levels["ref_dc"])
+    return {"tau": taus, "pin_mean_mv": 1e3 * mean, "pin_edge_mv": 1e3 * sampled, "rail_input_mv": rail_input}
 
 
 def run_groups(name, groups, environment, temperature, front_end, readings, workers, settle):
@@ -393,8 +405,11 @@ def path_difference(environment, workers=WORKERS):
     source time constants. Normal mode is read with the staircase rising and
     falling, so that decision-dependent kickback shows as their difference.
     """
+    # the probes run beside the core's passes, which take one worker
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(workers - 1, len(PATH_DIRECTIONS)))) as pool:
         probes = {mode: pool.submit(source_time_constants, environment, mode) for mode in PATH_DIRECTIONS}
+        if workers < 2:
+            concurrent.futures.wait(probes.values())
         coarse = ramp_passes("core", [(word, word, -COARSE_SPAN, COARSE_SPAN, 0.0) for word in PATH_WORDS],
                              environment, group=lambda label: label, workers=1)
         taus = {mode: probe.result() for mode, probe in probes.items()}
@@ -408,13 +423,27 @@ def path_difference(environment, workers=WORKERS):
                 label = (mode, direction, word)
                 levels = measure.fine_window(coarse[word], 2 * PATH_WINDOW, PATH_STEP, 0.0)
                 sections[label] = (word, levels[::-1] if direction == "falling" else levels, 0.0)
-    readings = {}
-    points = {}
-    for mode in PATH_DIRECTIONS:
-        mine = {label: section for label, section in sections.items() if label[0] == mode}
-        points.update(ramp_pass(f"{mode}", mine, environment, None, mode, group=lambda label: label,
-                                readings=readings, workers=workers, settle=settle))
+    # both modes at once when the workers allow, each with its share of them
+    readings, points = {}, {}
+    runs = {mode: len(directions) * len(PATH_WORDS) for mode, directions in PATH_DIRECTIONS.items()}
+    shares = {mode: max(1, min(count, workers * count // sum(runs.values()))) for mode, count in runs.items()}
+    together = sum(shares.values()) <= workers
 
+    def read_mode(mode):
+        mine = {label: section for label, section in sections.items() if label[0] == mode}
+        return ramp_pass(mode, mine, environment, None, mode, group=lambda label: label, readings=readings,
+                         workers=shares[mode] if together else workers, settle=settle)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs) if together else 1) as pool:
+        for found in pool.map(read_mode, list(PATH_DIRECTIONS)):
+            points.update(found)
+
+    # A normal-mode 50 % point is the staircase that cancels the channel's offset with the rail pin
+    # at 1.5 times the reference pin, so the divider's own error counts and the bench rail's drop
+    # does not. In calibration both inputs come from the reference pin.
+    for mode, direction, word in list(points):
+        if mode == "normal":
+            points[(mode, direction, word)] += readings[(mode, direction, word)]["rail_input_mv"]
     calibration = {word: points[("cal", "rising", word)] for word in PATH_WORDS}
     for word in PATH_WORDS:
         print(f"* word {word:08b}: {coarse[word]:+.4f} mV on the core alone, normal "
@@ -438,6 +467,8 @@ def path_difference(environment, workers=WORKERS):
             values = [readings[(mode, direction, word)] for word in PATH_WORDS]
             figures[f"pin_mean_{mode}_{direction}_mv"] = measure.worst_signed([v["pin_mean_mv"] for v in values])
             figures[f"pin_edge_{mode}_{direction}_mv"] = measure.worst_signed([v["pin_edge_mv"] for v in values])
+    figures["rail_input_mv"] = measure.worst_signed(
+        [readings[("normal", "rising", word)]["rail_input_mv"] for word in PATH_WORDS])
     figures["tau_div_ns"] = 1e9 * taus["normal"]["div"]
     figures["tau_refn_ns"] = 1e9 * taus["normal"]["refn"]
     figures["tau_calp_ns"] = 1e9 * taus["cal"]["calp"]
@@ -449,7 +480,7 @@ def path_difference(environment, workers=WORKERS):
 def sample_stimulus(folder, environment, front_end):
     schedule = Schedule()
     levels = measure.staircase(-COARSE_SPAN, COARSE_SPAN, STEPS[0])
-    settle = SETTLE_CYCLES if front_end is None else 100
+    settle = SETTLE_CYCLES if front_end is None else SAMPLE_SETTLE_CYCLES
     schedule.add(0x0F, 0x0F, levels, 0.0, settle)
     kind = "agree" if front_end is None else "paths"
     path = pathlib.Path(folder) / f"{kind}_stimulus.inc"
