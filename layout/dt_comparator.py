@@ -8,9 +8,9 @@ import zlib
 import pya
 
 # device sizes of circuits/dt_comparator.sp, in um
-UNIT_W, UNIT_L, UNIT_FINGERS = 2.0, 0.5, 2
-DRAIN_SWITCH_W = 1.0
-GATE_SWITCH_N_W, GATE_SWITCH_P_W = 1.0, 2.0
+UNIT_W, UNIT_L, UNIT_FINGERS = 4.0, 0.25, 2
+DRAIN_SWITCH_W = 2.0
+GATE_SWITCH_N_W, GATE_SWITCH_P_W = 4.0, 4.8
 INVERTER_N_W, INVERTER_P_W = 0.5, 1.0
 TAIL_W, TAIL_FINGERS = 8.0, 4
 PRECHARGE_W = 1.0
@@ -44,7 +44,10 @@ def box(cell, name, x1, y1, x2, y2):
 
 def via1(cell, x, y, vertical=True):
     # Metal1 pad 0.21 x 0.29 with the long side along the strip, Metal2 pad of minimum area
-    if vertical:
+    if vertical is None:
+        # on a lone contact, where the pad needs the Metal1 minimum area
+        box(cell, "metal1", x - 0.2, y - 0.125, x + 0.2, y + 0.125)
+    elif vertical:
         box(cell, "metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
     else:
         box(cell, "metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
@@ -72,6 +75,8 @@ def poly_contact(cell, x, y, width=0.3):
 
 
 def tie_contacts(cell, x1, x2, y):
+    # contacts 0.07 um inside the active's ends
+    x1, x2 = x1 + 0.07, x2 - 0.07
     count = int((x2 - x1 - 0.16) / 0.36) + 1
     start = (x1 + x2) / 2 - (count - 1) * 0.18
     for index in range(count):
@@ -141,46 +146,56 @@ y_switch = unit_top + 0.56
 switch_top = y_switch + DRAIN_SWITCH_W
 y_gate_n = switch_top + 0.30
 gate_n_top = y_gate_n + GATE_SWITCH_N_W
-y_gate_p = gate_n_top + 0.62
+y_gate_p = gate_n_top + 1.2
 gate_p_top = y_gate_p + GATE_SWITCH_P_W
-y_tie_n = gate_p_top + 1.32
-well_top = gate_p_top + 1.76
+y_tie_n = gate_p_top + 0.85
+well_top = y_tie_n + 0.44
 
-# two Metal2 tracks cross each switch pair, and three the PMOS gate switch
-if min(DRAIN_SWITCH_W, GATE_SWITCH_N_W) < 0.82 or GATE_SWITCH_P_W < 1.42 or INVERTER_P_W > GATE_SWITCH_P_W:
-    raise SystemExit("the switch sizes leave no room for the unit column's tracks; redraw the column")
-
-x_unit = middle - unit.active.width() / 2
-x_inverter = max(stack_width + 0.23, x_unit + unit.strips[-1].right + 0.105 + 0.18 - inverter_n.strips[-1].left)
-x_jog = x_inverter + inverter_p.strips[-1].left + 0.14
-cell_left = x_unit - 0.11
-cell_right = x_jog + 0.16 + 0.09
-cell_width = cell_right - cell_left
+# The gap between the gate switches carries the two switch phases on Metal2 lines, one a side of
+# the well edge; the stack's g link therefore climbs to Metal3 in both gate switches.
+y_far = gate_n_top + 0.36
+y_near = y_gate_p - 0.36
+y_a_input = y_gate_p + INVERTER_P_W + 0.32
+g_via_n = y_gate_n + 2.3
+g_via_p = y_gate_p + 0.9
 
 # Metal2 tracks and their nets in the left half. The right half is its mirror image with dip and din,
 # inp and inn, and a and ab exchanged, so both nets of each pair see the same neighbours. Each pair of
 # tracks crosses over at the centre.
 tracks = {
     "tail": y_unit + 0.22,
-    "switch_low": unit_top + 0.15, "switch_high": switch_top - 0.2,
-    "gate_n_low": y_gate_n + 0.2, "gate_n_high": gate_n_top - 0.2,
-    "gate_p_low": y_gate_p + 0.2, "gate_p_high": gate_p_top - 0.2,
+    "switch_low": unit_top + 0.34, "switch_high": switch_top - 0.2,
+    "gate_n_low": y_gate_n + 0.3, "gate_n_high": y_gate_n + 1.3,
+    "gate_p_low": y_a_input + 0.9, "gate_p_high": gate_p_top - 0.3,
 }
 track_nets = {"tail": "tail", "switch_low": "dip", "switch_high": "din", "gate_n_low": "inp",
               "gate_n_high": "inn", "gate_p_low": "inn", "gate_p_high": "inp"}
 exchange = {"dip": "din", "din": "dip", "inp": "inn", "inn": "inp", "tail": "tail"}
 
-# trunks beside the array, inner to outer; each has its mirror image on the other side
+if (DRAIN_SWITCH_W < 0.6 or g_via_n + 0.41 > gate_n_top or tracks["gate_p_high"] - tracks["gate_p_low"] < 0.41
+        or INVERTER_N_W > GATE_SWITCH_N_W - 2.0):
+    raise SystemExit("the switch sizes leave no room for the unit column's tracks and vias; redraw the column")
+
+# two local inverters beside the stack, supply strip on the left
+x_unit = middle - unit.active.width() / 2
+x_inverter = max(stack_width, x_unit + unit.active.width()) + 0.21
+inverter_pitch = inverter_n.active.width() + 0.21
+cell_left = x_unit - 0.11
+cell_right = x_inverter + inverter_pitch + inverter_n.active.width() + 0.11
+cell_width = cell_right - cell_left
+
+# Trunks beside the array, inner to outer, each with its mirror image on the other side. The vdd
+# trunk lies between inp and clkc to keep the clock edge off the inputs.
 dummy_right = x_unit + unit.strips[-1].right + 0.34
 array_half = 2 * cell_width - cell_left + dummy_right
-trunk_names = ("dip", "tail", "inp", "clkc", "vdd", "vss")
+trunk_names = ("dip", "tail", "inp", "vdd", "clkc", "vss")
 trunk = {name: array_half + 0.6 + 0.5 * index for index, name in enumerate(trunk_names)}
 
 # tail below the bottom row, precharge above the top row
 y_tail_top = -well_top - 0.41
 y_tail = y_tail_top - TAIL_W / TAIL_FINGERS
 y_tie_bottom = y_tail - 0.6
-y_precharge = gate_p_top + 2.2
+y_precharge = well_top + 0.44
 precharge_top = y_precharge + PRECHARGE_W
 edge = max(precharge_top + 1.0, -(y_tie_bottom - 0.5))
 
@@ -214,60 +229,72 @@ def unit_column(name, dummy=False, exchanged=False):
         via1(cell, strip.center().x, tracks["tail"])
     via_stack(cell, middle, y_unit - 0.29, vertical=False)
 
-    # drain switches: dip | a | d | ab | din
+    # drain switches: dip | at | d | ab | din
     switch = drain_switch.place(cell, 0, y_switch)
-    # the low track runs below the switch, a micron from the high one, to keep dip and din apart
+    # the low track runs below the switch, well away from the high one, to keep dip and din apart
     via1(cell, switch.strip_x(0), tracks["switch_low"])
     box(cell, "metal1", switch.strips[0].left, tracks["switch_low"], switch.strips[0].right, y_switch)
     via1(cell, switch.strip_x(2), tracks["switch_high"])
     box(cell, "metal1", middle - 0.08, unit_top, middle + 0.08, y_switch)
 
-    # gate switches: inp | a | g | ab | inn below, inn | a | g | ab | inp in the well
+    # gate switches: inp | at | g | ab | inn below, inn | at | g | ab | inp in the well
     gate_n = gate_switch_n.place(cell, 0, y_gate_n)
     gate_p = gate_switch_p.place(cell, 0, y_gate_p)
     via1(cell, gate_n.strip_x(0), tracks["gate_n_low"])
     via1(cell, gate_n.strip_x(2), tracks["gate_n_high"])
     via1(cell, gate_p.strip_x(0), tracks["gate_p_low"])
     via1(cell, gate_p.strip_x(2), tracks["gate_p_high"])
-    box(cell, "metal1", middle - 0.08, gate_n_top, middle + 0.08, y_gate_p)
-    g_via = (y_gate_p + gate_p_top) / 2
-    via_stack(cell, middle, g_via)
-    box(cell, "metal3", middle - 0.1, y_unit - 0.29 - 0.15, middle + 0.1, g_via + 0.15)
+    via_stack(cell, middle, g_via_n)
+    via_stack(cell, middle, g_via_p)
+    box(cell, "metal3", middle - 0.1, y_unit - 0.29 - 0.15, middle + 0.1, g_via_p + 0.15)
 
-    # a and ab run in poly through all three switch pairs
+    # the two phases run in poly through all three switch pairs
     for gate in switch.gates:
-        box(cell, "poly", gate.left, switch.active.top, gate.right, y_gate_p)
-    a_x, ab_x = switch.gate_x(1), switch.gate_x(0)
-    if not exchanged:
-        a_x, ab_x = ab_x, a_x
-    a_port[name] = a_x
-    box(cell, "poly", a_x - 0.065, gate_p_top, a_x + 0.065, gate_p_top + 0.6)
-    box(cell, "poly", ab_x - 0.065, gate_p_top, ab_x + 0.065, gate_p_top + 0.26)
-    poly_contact(cell, a_x, gate_p_top + 0.6)
-    poly_contact(cell, ab_x, gate_p_top + 0.26)
+        box(cell, "poly", gate.left, switch.active.top, gate.right, y_gate_n)
+        box(cell, "poly", gate.left, gate_n_top, gate.right, y_gate_p)
+    far_x, near_x = switch.gate_x(0), switch.gate_x(1)
 
-    # local inverter beside the gate switches
-    inv_n = inverter_n.place(cell, x_inverter, gate_n_top - INVERTER_N_W)
-    inv_p = inverter_p.place(cell, x_inverter, gate_p_top - INVERTER_P_W)
-    inv_x = inv_n.gate_x(0)
-    box(cell, "poly", inv_x - 0.065, inv_n.active.top, inv_x + 0.065, inv_p.active.bottom)
-    box(cell, "poly", inv_x - 0.065, gate_p_top, inv_x + 0.065, gate_p_top + 0.6)
-    poly_contact(cell, inv_x, gate_p_top + 0.6)
-    drain = inv_n.strips[0]
-    box(cell, "metal1", drain.left, inv_n.active.bottom, drain.right, gate_p_top + 0.34)
-    box(cell, "metal1", ab_x - 0.13, gate_p_top + 0.18, drain.right, gate_p_top + 0.34)
-    box(cell, "metal1", a_x - 0.13, gate_p_top + 0.52, inv_x + 0.13, gate_p_top + 0.68)
-    source_n, source_p = inv_n.strips[-1], inv_p.strips[-1]
-    box(cell, "metal1", source_n.left, 0, source_n.right, inv_n.active.top)
-    box(cell, "metal1", source_p.left, gate_p_top - 0.38, x_jog + 0.16, gate_p_top)
-    box(cell, "metal1", x_jog, gate_p_top - 0.38, x_jog + 0.16, y_tie_n)
+    # local inverters: a to ab, then ab to at
+    first_n = inverter_n.place(cell, x_inverter, gate_n_top - INVERTER_N_W)
+    first_p = inverter_p.place(cell, x_inverter, y_gate_p)
+    second_n = inverter_n.place(cell, x_inverter + inverter_pitch, gate_n_top - INVERTER_N_W)
+    second_p = inverter_p.place(cell, x_inverter + inverter_pitch, y_gate_p)
+    for lower, upper in ((first_n, first_p), (second_n, second_p)):
+        gate = lower.gates[0]
+        box(cell, "poly", gate.left, lower.active.top, gate.right, upper.active.bottom)
+        supply_n, supply_p = lower.strips[0], upper.strips[0]
+        box(cell, "metal1", supply_n.left, 0, supply_n.right, lower.active.bottom)
+        box(cell, "metal1", supply_p.left, upper.active.top, supply_p.right, y_tie_n)
+        output = lower.strips[-1]
+        box(cell, "metal1", output.left, lower.active.top, output.right, upper.active.bottom)
+    ab_strip, at_strip = first_n.strip_x(-1), second_n.strip_x(-1)
 
-    # a out to the block edge on Metal3
-    box(cell, "metal1", a_x - 0.145, gate_p_top + 0.52, a_x + 0.145, gate_p_top + 0.73)
-    box(cell, "via1", a_x - 0.095, gate_p_top + 0.53, a_x + 0.095, gate_p_top + 0.72)
-    metal2_pad(cell, a_x, gate_p_top + 0.625)
-    via2(cell, a_x, gate_p_top + 0.625)
-    box(cell, "metal3", a_x - 0.1, gate_p_top + 0.625 - 0.15, a_x + 0.1, edge)
+    # a contacts the first inverter's gate above its PMOS, past the end of the ab strip, and leaves on
+    # Metal3 to the block edge
+    gate = first_p.gates[0]
+    box(cell, "poly", gate.left, first_p.active.top, gate.right, y_a_input + 0.15)
+    box(cell, "poly", gate.left, y_a_input - 0.15, ab_strip + 0.15, y_a_input + 0.15)
+    poly_contact(cell, ab_strip, y_a_input)
+    via_stack(cell, ab_strip, y_a_input, vertical=None)
+    box(cell, "metal3", ab_strip - 0.1, y_a_input - 0.15, ab_strip + 0.1, edge)
+    a_port[name] = ab_strip
+
+    # The far gate takes at in the normal unit and ab in the exchanged one, whose tracks carry the
+    # other net of each pair.
+    far_output, near_output = (ab_strip, at_strip) if exchanged else (at_strip, ab_strip)
+    for gate_x, output_x, y in ((far_x, far_output, y_far), (near_x, near_output, y_near)):
+        poly_contact(cell, gate_x, y)
+        via1(cell, gate_x, y, vertical=None)
+        via1(cell, output_x, y)
+        box(cell, "metal2", gate_x - 0.15, y - 0.1, output_x + 0.15, y + 0.1)
+
+    # ab into the second inverter, whose gate jogs left over its supply strip, in line with ab's via
+    y_second = y_far if far_output == ab_strip else y_near
+    gate = second_n.gates[0]
+    supply_x = second_n.strip_x(0)
+    box(cell, "poly", supply_x - 0.15, y_second - 0.15, gate.right, y_second + 0.15)
+    poly_contact(cell, supply_x, y_second)
+    box(cell, "metal1", ab_strip - 0.08, y_second - 0.08, supply_x, y_second + 0.08)
 
     return cell
 
