@@ -18,5 +18,5 @@ reported three kinds of error. All were fixed in layout/dt_comparator.py.
 Extraction then showed 4.9 fF from clkc into each of inp and inn, from the clkc trunk running beside the
 inp and inn trunks. The vdd trunk now lies between them, which leaves 0.34 fF. The integration bench at
 slow_cold went from 150 ps to 158 ps with this change. We read this as the clkc edge having lifted inp
-and inn through the bench's 1 kOhm sources, against the unit gates' sag, which the divider's 2 pF would
-not do in the channel.
+and inn through the bench's 1 kOhm sources, against the unit gates' sag. A common kick on both inputs is
+no way to speed the stage up, so the shield stays.
