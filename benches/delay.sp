@@ -5,8 +5,9 @@ DAPPLE-TRIP delay at 1 mV, both polarities
 
 .param vcm=0.6 vod=1m tper=4n
 
-* supplies
+* supplies, the core on its own source for its power
 vdd vdd 0 {vdd}
+vcore vdd_core 0 {vdd}
 vss vss 0 0
 
 * clock through a real edge and source resistance
@@ -30,20 +31,31 @@ xa5 a5 vss vdd vss sg13g2_buf_1
 xa6 a6 vss vdd vss sg13g2_buf_1
 xa7 a7 vss vdd vss sg13g2_buf_1
 
-xclk clk clkc clkl vdd vss dt_clock_buffer
-xcmp inp inn clkc a0 a1 a2 a3 a4 a5 a6 a7 dip din vdd vss dt_comparator
-xlat dip din clkl outp outn vdd vss dt_latch
+xclk clk clkc clkl vdd_core vss dt_clock_buffer
+xcmp inp inn clkc a0 a1 a2 a3 a4 a5 a6 a7 dip din vdd_core vss dt_comparator
+xlat dip din clkl outp outn vdd_core vss dt_latch
 
 * next stage
 xbp outp_buf outp vdd vss sg13g2_buf_2
 xbn outn_buf outn vdd vss sg13g2_buf_2
 
 .option method=gear reltol=1e-4
-.tran 20p 16n
+.tran 20p 17n
 
 * edges at 1, 5, 9 and 13 ns
 .meas tran delay_p trig v(clk) val={vdd/2} rise=1 td=8.5n targ v(outp) val={vdd/2} rise=1 td=8.5n
 .meas tran delay_n trig v(clk) val={vdd/2} rise=1 td=12.5n targ v(outn) val={vdd/2} rise=1 td=12.5n
 
 .meas tran delay_ps param='1e12*max(delay_p, delay_n)'
+
+* gain at commit: dip - din when the latch pair has split by 10 % of vdd, over the input
+bsplit split 0 v=v(xlat.lp)-v(xlat.ln)
+bfirst first 0 v=v(dip)-v(din)
+.meas tran first_p find v(first) when v(split)={0.1*vdd} rise=1 td=8.5n
+.meas tran first_n find v(first) when v(split)={-0.1*vdd} fall=1 td=12.5n
+.meas tran gain_commit param='(first_n-first_p)/(2*vod)'
+
+* core supply over the last two cycles, one decision of each polarity
+.meas tran i_core avg i(vcore) from=8.5n to=16.5n
+.meas tran core_power_uw param='-1e6*vdd*i_core'
 .end
