@@ -2,17 +2,24 @@
 .subckt dt_latch dip din clkl outp outn vdd vss
 
 * tail, on while clkl is low
-xtail vl clkl vdd vdd sg13_lv_pmos w=4u l=0.13u
+xtail vl clkl vdd vdd sg13_lv_pmos w=24u l=0.13u ng=3
 
 * cross-coupled pair, lp rises when inp wins
-xlp_p lp ln vl vdd sg13_lv_pmos w=2u l=0.13u
-xln_p ln lp vl vdd sg13_lv_pmos w=2u l=0.13u
-xlp_n lp ln vss vss sg13_lv_nmos w=1u l=0.13u
-xln_n ln lp vss vss sg13_lv_nmos w=1u l=0.13u
+* Fingers stay at 8 um or less, because the model loses drive on a single wide finger.
+xlp_p lp ln vl vdd sg13_lv_pmos w=24u l=0.26u ng=4   ; its length mismatch led at 0.13 um
+xln_p ln lp vl vdd sg13_lv_pmos w=24u l=0.26u ng=4
+xlp_n lp ln vss vss sg13_lv_nmos w=6u l=0.13u
+xln_n ln lp vss vss sg13_lv_nmos w=6u l=0.13u
 
 * inputs, hold lp/ln low until dip or din falls
-xip lp dip vss vss sg13_lv_nmos w=2u l=0.13u       ; larger than the pair so its mismatch divides down by the first-stage gain
-xin ln din vss vss sg13_lv_nmos w=2u l=0.13u
+xip lp dip vss vss sg13_lv_nmos w=6u l=0.2u
+xin ln din vss vss sg13_lv_nmos w=6u l=0.2u
+
+* Cross-coupled dummies, drain and source on the opposite node, so that dip and din each see
+* about the same coupling from lp and from ln. Half the input width matches the inputs' overlap
+* once lp or ln has risen. Full width fed the latch back into dip and din and raised the input kick fivefold.
+xkp ln dip ln vss sg13_lv_nmos w=3u l=0.2u
+xkn lp din lp vss sg13_lv_nmos w=3u l=0.2u
 
 * wire estimates
 cw_lp lp vss 1.5f

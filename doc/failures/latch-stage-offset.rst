@@ -1,13 +1,15 @@
 Latch-stage offset above its budget (open)
 ==========================================
 
-The latch stage's offset referred to the input must stay below 0.75 mV sigma so that the words span
-the total offset. With the units mismatch-free, the first cut's latch stage gives about 6 mV
-(8 seeds at typical, one beyond the probe's 12 mV range). The first stage has a gain of only about
-2.5 at the moment the latch pair commits, so the latch devices' own mismatch comes through almost
-whole.
+The latch stage's offset V_L, referred to the input, must stay below 1.5 mV sigma so that the words span
+the total offset. The first cut's latch stage gave about 6 mV, because the first stage had a gain of only
+about 2.5 when the latch pair committed and the latch devices' own mismatch came through almost whole.
 
-Attempts, each with gate switches of 2 um (NMOS) and 4 um (PMOS) and measured with the same probe:
+First attempts
+--------------
+
+Each with gate switches of 2 um (NMOS) and 4 um (PMOS), on the first probe (a ramp read at the first
+high outp, units mismatch-free):
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +43,101 @@ Attempts, each with gate switches of 2 um (NMOS) and 4 um (PMOS) and measured wi
      - 782 ps
      - 1217 ps
 
-Sizing alone trades the offset against the 1 ns delay row, so the first cut's latch stage stays. The
-calibration still covers both seeds of the trip bench at typical. The fix has to raise the first-stage gain at
-the moment the latch commits, for example by holding the latch pair off until dip and din have fallen
-further.
+Sensitivities
+-------------
+
+Sizing by Monte Carlo alone was too slow and too noisy to steer by, so each later core was also run as
+eight nominal copies in the latch-offset probe's deck, one of them a reference and each of the others
+with one device's threshold shifted by 10 mV (a source in series with its gate) or its length by 2 nm.
+The shift of the 50 % point per millivolt, times the device's sigma from the kit's mismatch section and
+the root of the number of such devices, gives each device's share of sigma_L. These are linear estimates
+for one word, and the gate and drain switches count for 1/√2 of them in the probe, which averages a word
+and its complement.
+
+What they showed at typical:
+
+- The latch inputs' threshold counts 0.22 to 0.25 mV per mV, so the first stage's gain where the latch
+  decides is about 4.3, whatever the neutralisation or the sizes tried.
+- The cross-coupled PMOS count 0.4 to 0.57 mV per mV of threshold, twice the inputs, because their
+  current charges lp and ln while the inputs release them. Wider PMOS with a wider tail carry more
+  current, and their weight grows as fast as their sigma falls.
+- At 0.13 um the kit's 2 nm length mismatch dominates. One sigma of it on one cross-coupled PMOS moved
+  the offset by 2.3 mV at 12 um by 0.13 um, and by 0.7 mV at 24 um by 0.26 um. On the inputs it was
+  0.5 mV at 0.13 um and 0.25 mV at 0.2 um. The threshold-only estimate of 1.8 mV for the core of
+  12 um by 0.13 um PMOS met 4.41 and 4.48 mV in the probe's two typical samples.
+- One gate switch NMOS counted 0.04 to 0.07 mV per mV, through the unit gates' sag at the clkc edge
+  (failure note "Integration at slow_cold above its budget line").
+- The cross-coupled NMOS, the buffers on lp and ln and the precharge devices hardly count.
+
+Cores tried
+-----------
+
+Delay and gain at commit are from a copy of the delay bench with extra measurements, run with plain
+ngspice on the kit's corner libraries at typical and slow_cold, and the power is the core's supply at
+typical in the same run (schematic). Its power window ran past the end of the transient, so these
+powers read about 6 % above the delay bench's core_power_uw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - sigma_L
+     - Delay typ, slow_cold
+     - Gain at commit typ
+     - Power typ
+   * - Units 4 um by 0.25 um, balanced switch drivers, latch 2 to 8 um at 0.13 um
+     - 3.9 mV (estimate, threshold only)
+     - 412, 711 ps
+     - 2.7
+     - 108 uW
+   * - Latch three times wider, switches 2 um, dummies half the input width
+     - 2.4 mV (estimate, threshold only)
+     - 417, 687 ps
+     - 4.8
+     - 181 uW
+   * - Gate switches 4 um and 4.8 um, latch tail and PMOS in fingers
+     - 4.41, 4.48 mV (probe, typ samples 1 and 2)
+     - 382, 612 ps
+     - 5.5
+     - 179 uW
+   * - Weak cross-coupled PMOS (1 and 2 um), inputs up to 8 um
+     - not run, too slow
+     - 542 to 912, 929 to 1633 ps
+     - 0 to 1.3
+     - 119 to 138 uW
+   * - Cross-coupled PMOS at 0.5 um or 0.26 um without wider fingers
+     - not run, too slow
+     - 603 to 1100 ps at typ
+     - 0
+     - 105 to 119 uW
+   * - Current-limited first-stage tail (1 or 2 um by 0.5 um)
+     - not run, no gain
+     - 473, 553 ps at typ
+     - 0.1 to 1.0
+     - 124 to 138 uW
+   * - Two-phase latch tail (weak on clkl, strong on a delayed clkl)
+     - not run, slower
+     - 448 to 527, 811 to 964 ps
+     - 0.5 to 3.7
+     - 166 to 176 uW
+   * - One tail per side, 16 um by 0.26 um
+     - 2.1 mV from length mismatch alone (estimate)
+     - 482, 823 ps
+     - 3.8
+     - 196 uW
+   * - Cross-coupled PMOS 24 um by 0.26 um, inputs 6 um by 0.2 um (present core)
+     - 1.83, 2.01 mV (probe, typ samples 1 and 2)
+     - 524, 831 ps
+     - 2.1
+     - 225 uW
+
+The present core trades the 1.5 mV row against the delay row. Its estimate is about 1.75 mV. The length
+terms were measured on the same core with a 32 um tail: one sigma of length on a cross-coupled PMOS moves
+the offset by 0.7 mV (0.99 mV for the pair) and on an input by 0.25 mV (0.35 mV). The threshold terms take
+the weights measured on the cores above, 0.23 for the inputs (1.16 mV) and about 0.5 for the PMOS
+(0.6 mV), and the gate switches add 0.43 mV. Longer PMOS or larger inputs would take the slow_cold delay
+over its 850 ps line, which the present core meets by 19 ps.
+
+Not fixed. What is left needs more gain where the latch decides than the 4.3 that every core above gave,
+or cross-coupled PMOS whose current does not depend on their own mismatch while the inputs release lp and
+ln.

@@ -1,0 +1,16 @@
+Noise at the fast corner below the dither it should give (open)
+===============================================================
+
+The calibration's counts need the comparator's own noise as dither, and about 0.5 to 0.7 mV at the fast
+corner would resolve them. The first core gave 0.29 mV there. A core with a 12 um by 0.13 um cross-coupled PMOS
+gave 0.18 mV at fast and 0.63 mV at slow_cold, and the present core gives 0.14 mV at fast, 0.19 mV at
+typical, 0.29 mV at slow and 0.46 mV at slow_cold (noise fixture, schematic).
+
+Cause: the estimate scales roughly as the root of kT over the capacitance on dip and din times the
+first stage's gain. The wider drain switches, latch inputs and dummies that bring the latch-stage offset
+down add capacitance on dip and din and raise the gain, and the slower latch lengthens T_int, which narrows
+the band. The noise falls at every corner. The ratio of slow_cold to fast is 3.2 to 3.5, so even a core
+that put slow_cold at the 1.2 mV limit would give only about 0.35 mV at fast.
+
+Not fixed. The model bench should decide with the measured sigma_L, sigma_unit and sigma_n whether the
+fast corner still resolves, and the smaller latch-stage offset is what this noise was traded for.
