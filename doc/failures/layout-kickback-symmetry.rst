@@ -18,7 +18,11 @@ Fix: each row is now mirrored left to right with dip and din, inp and inn, and a
 right half, and each pair of tracks crosses over at the array centre. One net of a pair hops over the
 other on Metal3 there, and the two rows hop opposite nets, so the layout is symmetric under that exchange.
 The dip track was also moved below the drain switches, a micron from the din track, which cut the
-coupling between them from 4.3 fF to 1.9 fF. The extraction now gives 10.74 fF on both dip and din,
+coupling between them from 4.3 fF to 1.9 fF. The extraction then gave 10.74 fF on both dip and din,
 1.61 fF from dip into inn and from din into inp, and 0.73 fF from dip into inp and from din into inn.
-The integration bench decides both polarities correctly at 1 mV (135 ps at typical, 207 ps at slow_cold,
+The integration bench decided both polarities correctly at 1 mV (135 ps at typical, 207 ps at slow_cold,
 extracted).
+
+The re-sized units (4 um by 0.25 um, with two local inverters each) keep the same arrangement. Their
+extraction gives 12.47 fF on both dip and din, 1.52 fF from dip into inn and from din into inp, and
+1.18 fF from dip into inp and from din into inn, and the integration bench takes 185 ps at slow_cold.
