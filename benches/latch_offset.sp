@@ -44,7 +44,7 @@ xcore6 clksrc inpsrc6 innsrc6 word0 word1 word2 word3 word4 word5 word6 word7 ou
 xcore7 clksrc inpsrc7 innsrc7 word0 word1 word2 word3 word4 word5 word6 word7 outp7 outn7 vdd vss probe_core
 
 * Against reltol 1e-4 and 20 ps steps this setting moved the nominal 50 % point by less than 0.01 mV and
-* each device's offset sensitivity by less than 0.01 mV/mV, at less than half the run time.
+* each device's offset sensitivity by less than 0.01 mV/mV, in about 55 % of the run time.
 .options method=gear reltol=1e-3
 .control
 save clksrc outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6 outp7 outn7
