@@ -130,13 +130,20 @@ powers read about 6 % above the delay bench's core_power_uw.
      - 524, 831 ps
      - 2.1
      - 225 uW
+   * - Same with inputs 8 um by 0.2 um and dummies 4 um
+     - 1.54, 1.72 mV (probe, typ samples 1 and 2)
+     - 541, 838 ps
+     - 3.1
+     - 248 uW
 
 The present core trades the 1.5 mV row against the delay row. Its estimate is about 1.75 mV. The length
 terms were measured on the same core with a 32 um tail: one sigma of length on a cross-coupled PMOS moves
 the offset by 0.7 mV (0.99 mV for the pair) and on an input by 0.25 mV (0.35 mV). The threshold terms take
 the weights measured on the cores above, 0.23 for the inputs (1.16 mV) and about 0.5 for the PMOS
 (0.6 mV), and the gate switches add 0.43 mV. Longer PMOS or larger inputs would take the slow_cold delay
-over its 850 ps line, which the present core meets by 19 ps.
+over its 850 ps line, which the present core meets by 19 ps. Inputs of 8 um gained 0.3 mV but held lp and
+ln against the latch tail for longer and drew about 23 uW more, beyond the 200 uW set for the core, so
+the present core keeps 6 um.
 
 Not fixed. What is left needs more gain where the latch decides than the 4.3 that every core above gave,
 or cross-coupled PMOS whose current does not depend on their own mismatch while the inputs release lp and
