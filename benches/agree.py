@@ -43,6 +43,9 @@ INPUT_DELAY = 250e-12
 INPUT_EDGE = 100e-12
 WORD_EDGE = 200e-12
 SETTLE_CYCLES = 1
+# The first decisions after the operating point dither whatever the level, so every run opens with
+# this many cycles at its first level.
+LEAD_CYCLES = 10
 SAMPLE_LEAD = 100e-12
 
 # front-end paths
@@ -255,8 +258,8 @@ def run_groups(name, groups, environment, temperature, front_end, readings, work
     jobs = []
     for index, group in enumerate(groups):
         schedule = Schedule()
-        for label, (word, levels, planted) in group.items():
-            schedule.add(label, word, levels, planted, settle)
+        for position, (label, (word, levels, planted)) in enumerate(group.items()):
+            schedule.add(label, word, levels, planted, max(settle, LEAD_CYCLES) if position == 0 else settle)
         jobs.append((f"{name}_run{index}", schedule))
 
     def one(job):
