@@ -55,6 +55,11 @@ hysteresis are referred to the rail, the pin differential to the input.
      - -0.151
      - -0.06
      - -0.062
+   * - fast
+     - +0.142
+     - +0.142
+     - 0.00
+     - -0.094
 
 The mean of inp - inn over a cycle is the DC input (the rail pin's drop) and nothing more, because the
 kick is capacitive and returned at precharge. What differs between the modes is how the pins move during

@@ -26,3 +26,23 @@ each bench prints its own core-seconds.
      - 2
      - 700
      - 895
+   * - paths, slow
+     - 2
+     - 602
+     - about 950
+   * - paths, fast
+     - 2
+     - 468
+     - 693
+   * - agree_planted, typ sample 1
+     - 2
+     - 182
+     - 357
+
+With four workers, as in CI, the three front-end runs of the paths bench go in one wave, so a run takes
+the core's passes and one settle and staircase, about 6 minutes at slow.
+
+Every run of the core alone also opens with 10 cycles at its first level. With one run for each planted
+section and a single lead cycle, the first decisions after the operating point dithered whatever the
+level, and the planted 0.137 mV read back as 0.159 and 0.170 mV. With the lead-in it reads 0.141 and
+0.140 mV.
