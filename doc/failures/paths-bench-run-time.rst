@@ -24,7 +24,7 @@ each bench prints its own core-seconds.
      - core-seconds
    * - paths, typ
      - 2
-     - 700
+     - 619
      - 895
    * - paths, slow
      - 2
