@@ -4,7 +4,7 @@ SIGNOFF_CONFIG := signoff/dapple_trip.toml
 BUILD := build
 IVERILOG ?= iverilog
 
-.PHONY: all deps rtl trip test signoff plots clean
+.PHONY: all deps rtl layout kit-rules trip test signoff crossings plots clean
 
 all: rtl
 
@@ -17,19 +17,41 @@ $(BUILD)/rtl/dt_calibration_count%.vvp: rtl/dt_calibration.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s dt_calibration -Pdt_calibration.COUNT=$* -o $@ $<
 
+# drawn first stage, from the kit's PCells
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_GDS := $(BUILD)/layout/dt_comparator.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/dt_comparator.py
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd output=$@ -r layout/dt_comparator.py
+
+# the kit's LU.b and wide-line spacing rules, measured on the drawn first stage by our own script
+kit-rules: deps layout
+	python3 layout/kit_rules.py $(LAYOUT_GDS)
+
 # Python packages that the benches and tests import
 deps:
-	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+	python3 -m pip install --quiet --disable-pip-version-check numpy pytest klayout
 
 # main job: the whole channel at the typical corner
 trip: deps rtl
 	signoff sim $(SIGNOFF_CONFIG) trip --corner typ --samples 2
 
-test: deps rtl
+test: deps rtl kit-rules
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(SIGNOFF_CONFIG)
+
+# each block's shortest bench once, with passives against transistors at opposite ends
+CROSSING_BENCHES := delay noise divider switch word_change
+crossings: rtl layout
+	mkdir -p $(BUILD)/crossings
+	cat $(SIGNOFF_CONFIG) benches/crossings.toml.in > $(BUILD)/crossings/crossings.toml
+	signoff sim $(BUILD)/crossings/crossings.toml $(CROSSING_BENCHES) --corner fast_passives_slow,slow_passives_fast \
+		--out $(BUILD)/crossings/out > $(BUILD)/crossings/summary.txt; status=$$?; cat $(BUILD)/crossings/summary.txt; exit $$status
 
 # datasheet plots from the last sign-off run's folders
 plots: deps
