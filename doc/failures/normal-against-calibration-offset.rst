@@ -33,9 +33,11 @@ The bench also refers the normal-mode point to the channel's own input, 2/3 of t
 reference pin. Without that the 88 uV that the divider's 8.8 uA drops across the bench rail's 10 Ohm
 read as 0.09 mV of path difference.
 
-Result on the schematic with nominal models, word 00001111, from ``python3 benches/agree.py --paths
---workers 2`` run at each corner with signoff's model sections, outside signoff. Path difference and
-hysteresis are referred to the rail, the pin differential to the input.
+Result on the schematic with nominal models and the first channel's comparator (with its wire
+estimates), word 00001111, from ``python3 benches/agree.py --paths`` with two workers (one at
+slow_cold and at the crossing), run at each corner with signoff's model sections but outside signoff.
+Path difference and hysteresis are referred to the rail, the pin differential to the input. The row
+now holds at every corner and at the crossing, in both directions.
 
 .. list-table::
    :header-rows: 1
@@ -55,11 +57,21 @@ hysteresis are referred to the rail, the pin differential to the input.
      - -0.151
      - -0.06
      - -0.062
+   * - slow_cold
+     - -0.080
+     - -0.140
+     - -0.06
+     - -0.045
    * - fast
      - +0.142
      - +0.142
      - 0.00
      - -0.094
+   * - fast, 125 C, 1.08 V
+     - +0.131
+     - +0.131
+     - 0.00
+     - -0.104
 
 The mean of inp - inn over a cycle is the DC input (the rail pin's drop) and nothing more, because the
 kick is capacitive and returned at precharge. What differs between the modes is how the pins move during

@@ -30,10 +30,18 @@ each bench prints its own core-seconds.
      - 2
      - 602
      - about 950
+   * - paths, slow_cold
+     - 1
+     - 875
+     - 874
    * - paths, fast
      - 2
      - 468
      - 693
+   * - paths, fast, 125 C, 1.08 V
+     - 1
+     - 653
+     - 653
    * - agree_planted, typ sample 1
      - 2
      - 182
