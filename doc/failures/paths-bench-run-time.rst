@@ -24,5 +24,33 @@ each bench prints its own core-seconds.
      - core-seconds
    * - paths, typ
      - 2
-     - 700
+     - 619
      - 895
+   * - paths, slow
+     - 2
+     - 602
+     - about 950
+   * - paths, slow_cold
+     - 1
+     - 875
+     - 874
+   * - paths, fast
+     - 2
+     - 468
+     - 693
+   * - paths, fast, 125 C, 1.08 V
+     - 1
+     - 653
+     - 653
+   * - agree_planted, typ sample 1
+     - 2
+     - 182
+     - 357
+
+With four workers, as in CI, the three front-end runs of the paths bench go in one wave, so a run takes
+the core's passes and one settle and staircase, about 6 minutes at slow.
+
+Every run of the core alone also opens with 10 cycles at its first level. With one run for each planted
+section and a single lead cycle, the first decisions after the operating point dithered whatever the
+level, and the planted 0.137 mV read back as 0.159 and 0.170 mV. With the lead-in it reads 0.141 and
+0.140 mV.
