@@ -46,6 +46,10 @@ each bench prints its own core-seconds.
      - 2
      - 182
      - 357
+   * - agree, typ sample 1
+     - 2
+     - 770
+     - 1471
 
 With four workers, as in CI, the three front-end runs of the paths bench go in one wave, so a run takes
 the core's passes and one settle and staircase, about 6 minutes at slow.
