@@ -6,3 +6,17 @@ had capped ngspice's largest time step, and a tolerance of 1e-4 doubled the step
 
 Fix: the trip bench prints every 100 ps, runs at reltol 1e-3 and stops at the first high outp on the
 ramp. A run at typical now takes about 8 minutes of one core.
+
+Longer lead-in (open against the 12-minute line)
+------------------------------------------------
+
+The ramp now starts 750 ns after the rail is set, ten time constants of the loaded vdiv node at slow, and
+10 mV below the rail's nominal level, so a run simulates about 3.4 us. A timed run at slow_cold with
+the drawn comparator extracted (before the re-sizing, 600 ns lead-in, on a machine shared with other
+simulations) took 13.2 minutes for one sample, over the 12-minute line for a single run. Coarser print
+steps (400 ps), a looser reltol (2e-3) and trap integration each gained 20 % at most in a 400 ns trial,
+because the clock edges, not the step limit, set the time points. The line is not met, and the run time
+of every trip run is printed by CI.
+
+A time step too small stopped the extracted comparator at slow_cold during reset. The deck now sets
+rshunt=1e12, which the same trial ran through.
