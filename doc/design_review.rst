@@ -22,12 +22,12 @@ A case marked open is listed in ``signoff/pending``.
      - Bench noise on vref is common mode during calibration, so every word saturates.
      - serious
      - The trip bench injects a seeded per-decision PWL source between the input select and the comparator, sized from the noise fixture of the same run, and exactly 0 after cal falls.
-     - ``tests/test_trip_wiring.py`` (deck wiring equals ``dt_channel`` but for the source). The run with the source off and the P(outp) check on one held word are open.
+     - ``tests/test_trip_wiring.py`` (deck wiring equals ``dt_channel`` but for the source). The ``dither`` bench holds one word with the same source, rows ``dither_share_at_offset``, ``dither_share_one_sigma_up`` and ``dither_disagreement``. A trip run with the source off is not run.
    * - R2
      - vdiv and vref see different source impedance, so kickback residue differs between inputs and modes.
      - serious
      - ``dt_divider`` gives vdiv, vcalp and vrefn the same 2 Ru and 1 pF. Every select path is two equal gates in series.
-     - ``paths`` bench, row ``path_difference`` at every corner. Open: up to 5.4 mV at the rail (fast).
+     - ``paths`` bench, rows ``path_difference`` and ``path_difference_fast_hot`` (see C2).
    * - R3
      - Budget mixed input and rail terms, 5.2 mV against 4.5 mV.
      - serious
@@ -37,7 +37,7 @@ A case marked open is listed in ``signoff/pending``.
      - Saturated counts kept the first word silently; the step rule used the wrong noise; the unit was too small.
      - serious
      - Unit 2 um by 0.5 um, ``resolved`` output, model to report unresolved instances.
-     - ``tests/test_rtl.py`` (every word saturates, resolved low; a silent comparator, resolved low). The latch-stage offset sigma is over its 0.75 mV budget and is open.
+     - ``tests/test_rtl.py`` (every word saturates, resolved low; a silent comparator, resolved low). ``unit_mc`` bench, row ``unit_offset_sigma``. The latch-stage offset is open (see C1).
    * - R5
      - Unknown SR latch state or mid-cycle reset release poisons word 0.
      - serious
@@ -57,7 +57,7 @@ A case marked open is listed in ``signoff/pending``.
      - Delay budget at slow missed the stretch row by construction.
      - serious
      - Delay bench at every corner on the schematic.
-     - ``delay`` bench. Integration at slow_cold is above its 250 ps line and is open.
+     - ``delay`` bench on the extracted core, and row ``integration_slow_cold`` of the drawn block.
    * - R9
      - Idle logic clock power was left out of the power row.
      - serious
@@ -97,4 +97,34 @@ A case marked open is listed in ``signoff/pending``.
      - The gate switches' mismatch, under the kickback of each decision, added about 3 mV to the fixed offset.
      - serious
      - Gate switches doubled to 1 um and 2 um.
-     - Open with the latch-stage offset sigma.
+     - Gate switches are now 4 um and 4.8 um with balanced channel charge. Open with the latch-stage offset sigma (see C1).
+   * - C1
+     - The latch stage's offset, about 6 mV referred to the input, lay outside the words' reach. The first stage's gain at commit was about 2.5.
+     - serious
+     - Latch stage re-sized in its own devices: cross-coupled PMOS 24 um by 0.26 um (their length mismatch led at 0.13 um), inputs 6 um by 0.2 um, half-width neutralising dummies, a fingered 24 um tail. Units 4 um by 0.25 um and 2 um drain switches raise gm/C at the same area. The nominal offset of -0.5 mV came from unequal drivers of the two switch phases, and each unit now has two equal local inverters.
+     - Row ``latch_offset_sigma`` at typ and fast, open at 1.6 to 2.0 mV against 1.5 mV. The delay bench prints the gain at commit at every corner. Row ``trip_error`` met at every corner with two seeds.
+   * - C2
+     - Calibration and normal mode saw offsets 0.86 to 1.43 mV apart at the rail, partly from a bench that settled one cycle after a word change.
+     - serious
+     - The paths bench settles ten source time constants in every run and reads normal mode rising and falling. The compensated divider carries 2.6 pF on every source node, the always-on vrefn path is driven by copies of the cal inverters, and 0.4 pF between the pins filters the differential kick. The latch inputs are neutralised and the gate-switch channel charge balanced.
+     - Rows ``path_difference`` at every corner and ``path_difference_fast_hot`` at the crossing, both directions.
+   * - C3
+     - The trip bench read the rail while inp still lagged its settled value by several mV.
+     - serious
+     - The ramp starts 750 ns after the rail is set, ten vdiv time constants at slow, and 10 mV below 0.9 V. The bench prints a bound on inp's remaining settling at the ramp's start and still fails a run whose outp is high there.
+     - ``tests/test_trip_wiring.py`` (a small case with outp high at the ramp's start must fail), and ``inp_unsettled_mv`` in every trip run.
+   * - C4
+     - At the fast corner's low noise the counts resolve only words close to zero, and the three-sigma budget hid the residual's tail.
+     - serious
+     - The coverage table is redone from the measured unit, latch-stage and noise sigmas, and the trip budget takes the residual's percentile from it (datasheet, section "Unit count and step"). The fast corner's noise fell to 0.14 mV with the re-sized core and is not raised.
+     - Open: the fast corner's noise (failure note "Noise at the fast corner below the dither it should give") and the model bench's unresolved count. Row ``trip_error`` at fast, two seeds, met.
+   * - C5
+     - The schematic's delay left 10 % for the drawn core's wiring under the 1 ns row.
+     - serious
+     - The comparator is drawn, and the delay row judges the extracted core. The schematic met 850 ps at every corner before it was drawn.
+     - Row ``delay_1mv`` on the extracted core at every corner and at the fast, hot, low-supply crossing. Row ``integration_slow_cold`` of the drawn block. The 600 ps stretch row is missed.
+   * - C6
+     - CI would not hold 30 minutes once the core was drawn.
+     - serious
+     - The agree and paths benches run their staircases as parallel ngspice runs, one folder and one thread each, and the paths bench reads both modes in one pass. The datasheet keeps a core-minute table per bench.
+     - The wall times that ``.ci/run`` prints. Open: one trip run takes longer than 12 minutes (failure note "Trip bench run time").
