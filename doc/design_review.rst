@@ -26,7 +26,7 @@ A case marked open is listed in ``signoff/pending``.
    * - R2
      - vdiv and vref see different source impedance, so kickback residue differs between inputs and modes.
      - serious
-     - ``dt_divider`` gives vdiv, vcalp and vrefn the same 2 Ru and 1 pF. Every select path is two equal gates in series.
+     - ``dt_divider`` gives vdiv, vcalp and vrefn the same 2 Ru source and one time constant, with vdiv compensated from the rail. Every select path is two equal gates in series.
      - ``paths`` bench, rows ``path_difference`` and ``path_difference_fast_hot`` (see C2).
    * - R3
      - Budget mixed input and rail terms, 5.2 mV against 4.5 mV.
