@@ -21,25 +21,28 @@ outp is high when inp is above inn, which is when the rail is above its trip poi
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, or from the model where it says so.
-The core has not been drawn yet, so no figure is extracted. The last column names the run that made each figure: the
-sign-off run is `signoff run signoff/dapple_trip.toml` on commit b78497a, at the four corners and with two
-mismatch seeds where the row draws mismatch. The datasheet (`doc/datasheet.rst`) has the figures by corner.
+The comparator core (dt_comparator) is drawn by `layout/dt_comparator.py`, passes the kit's DRC and LVS, and
+every bench that uses it simulates its extracted netlist (capacitance only). The other blocks are schematics
+with estimated wire loads. The figures below are from the clean-clone CI run of `.ci/run` on commit be30256
+(`signoff run signoff/dapple_trip.toml`, the four corners, two mismatch seeds where a row draws mismatch),
+unless the last column names another run. That run started the trip ramp 600 ns after the rail was set; the
+present deck waits 750 ns. The datasheet (`doc/datasheet.rst`) has the figures by corner.
 
 | Figure | Specification | Result | Source | Run |
 |---|---|---|---|---|
-| Rail trip-point error after calibration, typical, seeds 1 and 2 | within 4.5 mV | +0.08, +1.52 mV | schematic | sign-off run at b78497a |
-| Rail trip-point error, every corner, two seeds each | within 6 mV | -1.94 to +1.69 mV in seven runs, -6.97 mV at fast seed 2 (open) | schematic | sign-off run at b78497a |
-| Delay from the clock edge to the SR latch output at 1 mV | at most 1000 ps | 319 ps (fast) to 906 ps (slow_cold) | schematic | sign-off run at b78497a |
-| Input-referred noise, a .noise estimate | at most 1.2 mV rms | 0.29 mV (fast) to 0.85 mV (slow_cold) | schematic | sign-off run at b78497a |
-| Power at 250 MHz after calibration, typical | at most 300 uW | 89.4 to 90.1 uW | schematic | sign-off run at b78497a |
-| Offsets of eight held-out words against the fitted offset equation | within 0.3 mV | 0.084, 0.036 mV | schematic against the fit; the SystemVerilog model is not built | sign-off run at b78497a |
-| Drift of the calibrated word, 25 C to -40 C and 125 C | reported | 2.58, 1.63 mV | schematic | sign-off run at b78497a |
+| Rail trip-point error after calibration, typical, seeds 1 and 2 | within 4.5 mV | +0.09, +0.21 mV | transistors, core extracted | CI run at be30256 |
+| Rail trip-point error, every corner, two seeds each | within 6 mV | -0.60 to +0.79 mV in all eight runs, every run resolved | transistors, core extracted | CI run at be30256 |
+| Delay from the clock edge to the SR latch output at 1 mV | at most 1000 ps | 384 ps (fast) to 875 ps (slow_cold) | extracted core | CI run at be30256 |
+| Input-referred noise, a .noise estimate | at most 1.2 mV rms | 0.14 mV (fast) to 0.45 mV (slow_cold) | extracted core, estimate | CI run at be30256 |
+| Power at 250 MHz after calibration, typical | at most 300 uW | 225.4, 225.5 uW | transistors, core extracted | CI run at be30256 |
+| Offsets of eight held-out words against the fitted offset equation | within 0.3 mV | see the datasheet | extracted core against the fit; the SystemVerilog model is not built | signoff sim of agree at 7a770ca |
 | Residual offset sigma after calibration, 200 instances | at most 1 mV | not measured, the model bench is not built | model | none |
 | Calibration time | at most 25 us | 17.9 us at COUNT = 64 | RTL in Icarus; the logic bench around the model is not built | `tests/test_rtl.py` |
 
-Open rows and parts are listed in `signoff/pending`, which CI prints. The design review's findings and
-what closes each are in `doc/design_review.rst`, and the failures met on the way are in `doc/failures/`.
+Open rows and parts are listed in `signoff/pending`, which CI prints. The largest open figure is the latch
+stage's offset, 1.9 to 2.7 mV sigma referred to the input against the 1.5 mV line that the calibration's
+coverage needs. The design review's findings and what closes each are in `doc/design_review.rst`, and the
+failures met on the way are in `doc/failures/`.
 
 ## Blocks
 
