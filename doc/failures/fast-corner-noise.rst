@@ -14,3 +14,7 @@ that put slow_cold at the 1.2 mV limit would give only about 0.35 mV at fast.
 
 Not fixed. The model bench should decide with the measured sigma_L, sigma_unit and sigma_n whether the
 fast corner still resolves, and the smaller latch-stage offset is what this noise was traded for.
+
+On the extracted core the estimate is 0.14 mV at fast and 0.45 mV at slow_cold (clean-clone CI run on
+be30256). The coverage table of the datasheet (section "Unit count and step") puts the unresolved share at
+fast at 4 % for COUNT 64 and 14 % for COUNT 4 with the measured latch-stage offset.

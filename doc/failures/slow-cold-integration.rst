@@ -33,3 +33,9 @@ makes the gate switches' mismatch matter (failure note "Gate switch mismatch und
 
 Not fixed. Candidate fixes are a clkc-driven compensation capacitor on each unit gate, or moving the
 clocked switch from the common source to the drains so that the sources stay at ground.
+
+The drawn block's own row measures integration differently: from the clkc edge until the first of dip and
+din reaches the level at which the latch stage commits (``benches/integration.sp``). On the extracted core
+that is 185 ps at slow_cold, within the 250 ps line (``signoff run signoff/dt_comparator.toml``). T_int of
+the noise fixture also counts the latch stage's own regeneration up to a split of 10 % of vdd, and it sets
+the noise band only, so it stays here as a figure, not a row.
