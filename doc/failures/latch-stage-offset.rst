@@ -151,4 +151,5 @@ ln.
 
 On the extracted core the probe reads 2.74 and 1.93 mV at typ and 2.44 and 1.72 mV at fast (clean-clone CI
 run on be30256), above the schematic's 1.83, 2.01, 1.62 and 1.78 mV. The drawn core adds 12.5 fF of wiring to
-each of dip and din, which lowers the gain at commit. The row stays on the pending list with these figures.
+each of dip and din and its own extracted devices, and which of these raised the figure is not measured. The row
+stays on the pending list with these figures.
