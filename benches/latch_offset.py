@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import agree  # noqa: E402
 import measure  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -84,40 +85,18 @@ class Schedule:
 
 # stimulus
 
-def steps(schedule, values, delay, edge):
-    """PWL that moves to each cycle's value a little after the falling edge before its decision."""
-    points = [(0.0, values[0])]
-    for cycle in range(1, schedule.cycles):
-        if values[cycle] != values[cycle - 1]:
-            change = schedule.edge(cycle) - PERIOD / 2 + delay
-            points += [(change, values[cycle - 1]), (change + edge, values[cycle])]
-    return "pwl(" + " ".join(f"{time:.6e} {value:.10g}" for time, value in points) + ")"
-
-
-def wrap(line, width=100):
-    lines, current = [], ""
-    for word in line.split(" "):
-        if current and len(current) + len(word) + 1 > width:
-            lines.append(current)
-            current = "+ " + word
-        else:
-            current = f"{current} {word}" if current else word
-    lines.append(current)
-    return "\n".join(lines)
-
-
 def stimulus(schedule, vdd, common):
     lines = ["* word lines, changed on the falling edge"]
     for unit in range(measure.UNITS):
         levels = [vdd if word >> unit & 1 else 0.0 for word in schedule.words]
-        lines.append(wrap(f"vword{unit} word{unit} 0 " + steps(schedule, levels, 0.0, WORD_EDGE)))
+        lines.append(agree.wrap(f"vword{unit} word{unit} 0 " + agree.steps(schedule, levels, 0.0, WORD_EDGE)))
     lines.append("* differential staircases about the reference")
     for copy, row in enumerate(schedule.levels):
         differential = [level * 1e-3 for level in row]
-        lines.append(wrap(f"vinp{copy} inpsrc{copy} 0 "
-                          + steps(schedule, [common + v / 2 for v in differential], INPUT_DELAY, INPUT_EDGE)))
-        lines.append(wrap(f"vinn{copy} innsrc{copy} 0 "
-                          + steps(schedule, [common - v / 2 for v in differential], INPUT_DELAY, INPUT_EDGE)))
+        lines.append(agree.wrap(f"vinp{copy} inpsrc{copy} 0 "
+                          + agree.steps(schedule, [common + v / 2 for v in differential], INPUT_DELAY, INPUT_EDGE)))
+        lines.append(agree.wrap(f"vinn{copy} innsrc{copy} 0 "
+                          + agree.steps(schedule, [common - v / 2 for v in differential], INPUT_DELAY, INPUT_EDGE)))
     lines.append(f".csparam t_stop={schedule.stop():.6e}")
     return "\n".join(lines) + "\n"
 
