@@ -27,9 +27,9 @@ COARSE_SPAN = 16.0
 STEPS = [4.0, 0.8, 0.16]
 MOVES = 2
 
-# timing of latch_offset.sp
-PERIOD = 4e-9
-FIRST_EDGE = 2e-9
+# timing of latch_offset.sp, whose clock is that of agree.sp, so the PWL helpers are shared
+PERIOD = agree.PERIOD
+FIRST_EDGE = agree.FIRST_EDGE
 INPUT_DELAY = 250e-12
 INPUT_EDGE = 100e-12
 WORD_EDGE = 200e-12
