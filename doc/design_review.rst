@@ -127,4 +127,4 @@ A case marked open is listed in ``signoff/pending``.
      - CI would not hold 30 minutes once the core was drawn.
      - serious
      - The agree and paths benches run their staircases as parallel ngspice runs, one folder and one thread each, and the paths bench reads both modes in one pass. The datasheet keeps a core-minute table per bench.
-     - The wall times that ``.ci/run`` prints. Open: one trip run takes longer than 12 minutes (failure note "Trip bench run time").
+     - The wall times that ``.ci/run`` prints. Open: the whole run takes about an hour on 8 cores and one trip run up to 29 minutes, listed as ``ci_wall_time`` (failure note "Trip bench run time").
