@@ -160,6 +160,9 @@ extracted core from it. On the schematic of the front end with the first core, t
 rising and falling staircases, and the agree bench gave a worst held-out error of 0.075 mV at typ, seed 1.
 These were run by ``benches/agree.py`` outside the sign-off on the front end's working copy, and are quoted
 from its failure notes.
+In the later CI run on commit 99bba03 the paths bench at fast, on the extracted core with the re-sized
+comparator, read +0.32 mV rising and +0.26 mV falling, over the 0.3 mV line, and the other corners ran past
+the bench's time-out. That row is open.
 
 .. image:: plots/trip_typ.png
 

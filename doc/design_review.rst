@@ -107,7 +107,7 @@ A case marked open is listed in ``signoff/pending``.
      - Calibration and normal mode saw offsets 0.86 to 1.43 mV apart at the rail, partly from a bench that settled one cycle after a word change.
      - serious
      - The paths bench settles ten source time constants in every run and reads normal mode rising and falling. The compensated divider carries 2.6 pF on every source node, the always-on vrefn path is driven by copies of the cal inverters, and 0.4 pF between the pins filters the differential kick. The latch inputs are neutralised and the gate-switch channel charge balanced.
-     - Rows ``path_difference`` at every corner and ``path_difference_fast_hot`` at the crossing, both directions.
+     - Rows ``path_difference`` at every corner and ``path_difference_fast_hot`` at the crossing, both directions. Open: +0.32 mV at fast on the extracted core with the re-sized comparator (CI run at 99bba03).
    * - C3
      - The trip bench read the rail while inp still lagged its settled value by several mV.
      - serious
