@@ -157,9 +157,8 @@ The agree and paths benches timed out in that run under the full CI load, so the
 of the calibrated word and the difference between normal and calibration mode have no figure on the
 extracted core from it. On the schematic of the front end with the first core, the paths bench gave
 -0.03 mV (typ), -0.15 mV (slow), -0.14 mV (slow_cold) and +0.14 mV (fast) at the rail, the worst of the
-rising and falling staircases, and the agree bench gave a worst held-out error of 0.075 mV at typ, seed 1.
-These were run by ``benches/agree.py`` outside the sign-off on the front end's working copy, and are quoted
-from its failure notes.
+rising and falling staircases. These were run by ``benches/agree.py`` outside the sign-off on the front
+end's working copy, and are quoted from the failure note on the normal-mode offset.
 In the later CI run on commit 99bba03 the paths bench at fast, on the extracted core with the re-sized
 comparator, read +0.32 mV rising and +0.26 mV falling, over the 0.3 mV line, and the other corners ran past
 the bench's time-out. That row is open.

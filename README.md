@@ -35,7 +35,7 @@ present deck waits 750 ns. The datasheet (`doc/datasheet.rst`) has the figures b
 | Delay from the clock edge to the SR latch output at 1 mV | at most 1000 ps | 384 ps (fast) to 875 ps (slow_cold) | extracted core | CI run at be30256 |
 | Input-referred noise, a .noise estimate | at most 1.2 mV rms | 0.14 mV (fast) to 0.45 mV (slow_cold) | extracted core, estimate | CI run at be30256 |
 | Power at 250 MHz after calibration, typical | at most 300 uW | 225.4, 225.5 uW | transistors, core extracted | CI run at be30256 |
-| Offsets of eight held-out words against the fitted offset equation | within 0.3 mV | see the datasheet | extracted core against the fit; the SystemVerilog model is not built | signoff sim of agree at 7a770ca |
+| Offsets of eight held-out words against the fitted offset equation | within 0.3 mV | no figure on the extracted core: the agree bench ran past its time-out in both CI runs | extracted core against the fit; the SystemVerilog model is not built | CI runs at be30256 and 99bba03 (timed out) |
 | Residual offset sigma after calibration, 200 instances | at most 1 mV | not measured, the model bench is not built | model | none |
 | Calibration time | at most 25 us | 17.9 us at COUNT = 64 | RTL in Icarus; the logic bench around the model is not built | `tests/test_rtl.py` |
 
