@@ -174,12 +174,14 @@ def ramp_pass(name, staircases, environment):
     raise BenchError(f"{name}: no 50 % point for copy and word {', '.join(map(str, pending))}")
 
 
-def ramp_passes(environment):
-    """Coarse-to-fine 50 % points of both words on every copy, in mV."""
-    coarse = measure.staircase(-COARSE_SPAN, COARSE_SPAN, STEPS[0])
+def ramp_passes(environment, steps=STEPS):
+    """Coarse-to-fine 50 % points of both words on every copy, in mV, one pass for each step."""
+    if not steps:
+        raise BenchError("the probe needs at least one pass")
+    coarse = measure.staircase(-COARSE_SPAN, COARSE_SPAN, steps[0])
     staircases = {(copy, word): coarse for copy in range(COPIES) for word in WORDS}
     points = ramp_pass("latch_offset_pass0", staircases, environment)
-    for number, (previous, step) in enumerate(zip(STEPS, STEPS[1:]), start=1):
+    for number, (previous, step) in enumerate(zip(steps, steps[1:]), start=1):
         staircases = {key: measure.fine_window(point, previous, step, step / 2) for key, point in points.items()}
         points = ramp_pass(f"latch_offset_pass{number}", staircases, environment)
     return points

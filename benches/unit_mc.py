@@ -44,12 +44,8 @@ def unit_sigma(unit_currents, transconductance):
     return float(np.sqrt(np.sum(centred ** 2) / freedom))
 
 
-def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    _, level = noise.integration_point(folder, header, netlist, vdd)
-
+def unit_currents(folder, header, netlist, level):
+    """Currents of the 200 units, (units, copies), and a unit's transconductance, with dip and din at level."""
     (folder / "unit_mc_bias.inc").write_text(f".param vmid={level:.6f}\n")
     measure.run_ngspice(measure.compose_deck(DECK.read_text(), header, netlist), folder, "unit_mc")
     units = np.array([currents(folder, f"unit{unit}") for unit in range(measure.UNITS)])
@@ -57,6 +53,15 @@ def main():
     transconductance = float(np.mean(np.abs(currents(folder, "tilted") - currents(folder, "balanced")))) / (2 * TILT)
     if np.any(np.abs(units) < 1e-9):
         raise BenchError("a unit carries no current at the integration operating point")
+    return units, transconductance
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    _, level = noise.integration_point(folder, header, netlist, vdd)
+    units, transconductance = unit_currents(folder, header, netlist, level)
     print(f"mid_level_v = {level:.4f}")
     print(f"unit_current_ua = {np.mean(np.abs(units)) * 1e6:.4f}")
     print(f"unit_gm_us = {transconductance * 1e6:.3f}")
