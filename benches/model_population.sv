@@ -46,9 +46,7 @@ module tb_model_population;
 
     parameter int COUNT = 64;
 
-    // Instances compiled. +instances= clocks the first N of them and leaves the rest idle. Idle
-    // instances cost no events, but a larger design slows every event, so the default fits the
-    // specification's 200 (1000 compiled took 2.6 times as long for the same 200 in Icarus 13).
+    // Instances compiled. +instances= clocks the first N of them and leaves the rest without a clock.
     parameter int CAPACITY = 200;
 
     localparam real PERIOD = 4.0;
@@ -90,7 +88,7 @@ module tb_model_population;
         logic       done;
         logic       resolved;
 
-        // An idle instance gets no clock at all, so that it costs no events.
+        // an idle instance gets no clock, so it costs no events
         initial begin
             wait (ready);
             if (k < instances)
