@@ -144,7 +144,8 @@ def main():
 
     parameters = transistor_parameters(environment)
     for name in PARAMETERS:
-        print(f"{name} = {parameters[name]:.4f}")
+        # rounded first, so that a value a hair below zero prints as 0.0000
+        print(f"{name} = {round(parameters[name], 4) + 0.0:.4f}")
     sys.stdout.flush()
 
     figures = population(pathlib.Path(environment["SIGNOFF_DIR"]), parameters)
