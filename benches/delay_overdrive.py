@@ -20,7 +20,7 @@ DECK = HERE / "delay_overdrive.sp"
 SMALL_MV = 1.0
 LARGE_MV = 30.0
 
-# the bisection's window, less its last interval
+# a threshold this close to the end of the deck's +-24 mV bisection lies outside it
 SEARCH_MV = 24.0 - 0.05
 
 POINT = re.compile(r"^point\s+(\S+)\s+(\S+)\s+(\S+)\s*$")

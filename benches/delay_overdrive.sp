@@ -50,6 +50,7 @@ save clk outp outn
 * The first edge after the operating point and the SR latch's last state each move the threshold
 * by more than the smallest overdrive. So every run sets outn on the first edge and outp on the third,
 * and the second and fourth edges are measured against their own thresholds.
+* Vectors made before the first analysis sit in the constants plot and outlive every tran, so all are made here.
 let rise_low = -24m
 let rise_high = 24m
 let fall_low = -24m
