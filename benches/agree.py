@@ -22,7 +22,11 @@ PATHS_DECK = HERE / "paths.sp"
 # two complementary pairs among the fit words give rank 8
 FIT_WORDS = [0x0F, 0xF0, 0x33, 0xCC, 0x95, 0xAA, 0x53, 0x1E, 0x2D, 0x66, 0x69, 0x87]
 HELD_OUT_WORDS = [0x17, 0x1B, 0x3A, 0x4D, 0x71, 0x8E, 0xB4, 0xD8]
+
+# a known series offset in the inp line, read back on two words
 PLANTED_WORDS = [0x0F, 0xF0]
+SERIES_OFFSET = 0.137
+
 DRIFT_TEMPERATURES = [-40.0, 125.0]
 
 # ramps in mV of differential input, each pass stepping finer around the last 50 % point
@@ -347,12 +351,17 @@ def ramp_passes(name, sections, environment, temperature=None, front_end=None, s
 
 def agreement(environment, workers=WORKERS):
     words = FIT_WORDS + HELD_OUT_WORDS
-    measured = ramp_passes("words", [(word, word, -COARSE_SPAN, COARSE_SPAN, 0.0) for word in words], environment,
-                           workers=workers)
+    sections = [(word, word, -COARSE_SPAN, COARSE_SPAN, 0.0) for word in words]
+    sections += [((word, SERIES_OFFSET), word, -COARSE_SPAN, COARSE_SPAN, SERIES_OFFSET) for word in PLANTED_WORDS]
+    found = ramp_passes("words", sections, environment, workers=workers)
+    measured = {word: found[word] for word in words}
 
     fit = measure.fit_offsets(FIT_WORDS, [measured[word] for word in FIT_WORDS])
     predicted = fit.predict(HELD_OUT_WORDS)
     held_out = [measured[word] for word in HELD_OUT_WORDS]
+
+    # a series offset in the inp line lowers the word's 50 % point by that much
+    readings = [measured[word] - found[(word, SERIES_OFFSET)] for word in PLANTED_WORDS]
 
     calibrated = measure.smallest_offset(measured)
     offset = measured[calibrated]
@@ -368,29 +377,20 @@ def agreement(environment, workers=WORKERS):
         role = "fit" if word in FIT_WORDS else "held out"
         print(f"* word {word:08b} ({role}): {measured[word]:+.3f} mV measured, "
               f"{fit.predict([word])[0]:+.3f} mV from the fit")
+    for word, reading in zip(PLANTED_WORDS, readings):
+        print(f"* word {word:08b}: {SERIES_OFFSET} mV in series with inp read back as {reading:.4f} mV")
     for temperature, value in zip(DRIFT_TEMPERATURES, drifted):
         print(f"* word {calibrated:08b} at {temperature:g} C: {value:+.3f} mV")
     print(f"* latch offset {fit.latch:+.3f} mV, centred unit offsets " + " ".join(f"{d:+.3f}" for d in fit.delta))
 
     return {
         "max_error_mv": measure.worst_error(predicted, held_out),
+        "planted_error_mv": measure.worst_error(readings, [SERIES_OFFSET] * len(readings)),
         "drift_mv": measure.largest_change(offset, drifted),
         "offset_min_mv": min(measured.values()),
         "offset_max_mv": max(measured.values()),
         "fit_residual_mv": fit.residual,
     }
-
-
-def planted_offset(environment, series_mv, workers=WORKERS):
-    """A series offset in the inp line lowers every word's 50 % point by that much."""
-    sections = [((word, planted), word, -COARSE_SPAN, COARSE_SPAN, planted)
-                for planted in (0.0, series_mv) for word in PLANTED_WORDS]
-    measured = ramp_passes("planted", sections, environment, group=lambda label: label, workers=workers)
-
-    readings = [measured[(word, 0.0)] - measured[(word, series_mv)] for word in PLANTED_WORDS]
-    for word, reading in zip(PLANTED_WORDS, readings):
-        print(f"* word {word:08b}: {measured[(word, 0.0)]:+.4f} mV, planted offset read as {reading:.4f} mV")
-    return {"planted_error_mv": measure.worst_error(readings, [series_mv] * len(readings))}
 
 
 def source_time_constants(environment, front_end):
@@ -495,8 +495,6 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--paths", action="store_true",
                         help="compare the offset through the divider in normal and calibration mode")
-    parser.add_argument("--series-offset-mv", type=float,
-                        help="plant this offset in series with inp and read it back, in place of the agreement")
     parser.add_argument("--workers", type=int, default=WORKERS, help="parallel ngspice runs, one thread each")
     parser.add_argument("--stimulus", metavar="FOLDER",
                         help="only write a sample stimulus of word 00001111 for the deck into FOLDER")
@@ -515,10 +513,8 @@ def main():
 
     if arguments.paths:
         figures = path_difference(environment, arguments.workers)
-    elif arguments.series_offset_mv is None:
-        figures = agreement(environment, arguments.workers)
     else:
-        figures = planted_offset(environment, arguments.series_offset_mv, arguments.workers)
+        figures = agreement(environment, arguments.workers)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["core_seconds"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():

@@ -502,9 +502,25 @@ def test_bench_agreement_and_drift(monkeypatch, capsys):
 
 
 def test_bench_reads_a_planted_series_offset(monkeypatch):
-    offsets = {0x0F: 2.71, 0xF0: -1.93}
+    generator = np.random.default_rng(5)
+    words = agree.FIT_WORDS + agree.HELD_OUT_WORDS
+    offsets = dict(zip(words, model_offsets(words, generator.normal(0.0, 4.0, 8), -0.3)))
     monkeypatch.setattr(agree, "simulate", fake_simulator(lambda word, temperature: offsets[word]))
-    assert agree.planted_offset({}, 0.137)["planted_error_mv"] <= 0.01 + 1e-9
+    assert agree.agreement({})["planted_error_mv"] <= 0.01 + 1e-9
+
+
+def test_bench_reports_a_planted_offset_read_wrongly(monkeypatch):
+    generator = np.random.default_rng(5)
+    words = agree.FIT_WORDS + agree.HELD_OUT_WORDS
+    offsets = dict(zip(words, model_offsets(words, generator.normal(0.0, 4.0, 8), -0.3)))
+
+    # a series source that doubles what it is given
+    def simulate(name, schedule, environment, temperature=None, front_end=None):
+        schedule.planted = [2.0 * value for value in schedule.planted]
+        return fake_simulator(lambda word, temperature: offsets[word])(name, schedule, environment, temperature)
+
+    monkeypatch.setattr(agree, "simulate", simulate)
+    assert agree.agreement({})["planted_error_mv"] == pytest.approx(agree.SERIES_OFFSET, abs=0.011)
 
 
 def path_simulator(core, normal, calibration, hysteresis=0.0):
