@@ -19,6 +19,9 @@ import measure  # noqa: E402
 AGREE_DECK = HERE / "agree.sp"
 PATHS_DECK = HERE / "paths.sp"
 
+# the comparator model, which predicts the held-out words from the fit
+MODEL_SOURCES = ["model/dt_comparator_model.sv", "benches/model_population.sv"]
+
 # two complementary pairs among the fit words give rank 8
 FIT_WORDS = [0x0F, 0xF0, 0x33, 0xCC, 0x95, 0xAA, 0x53, 0x1E, 0x2D, 0x66, 0x69, 0x87]
 HELD_OUT_WORDS = [0x17, 0x1B, 0x3A, 0x4D, 0x71, 0x8E, 0xB4, 0xD8]
@@ -347,6 +350,18 @@ def ramp_passes(name, sections, environment, temperature=None, front_end=None, s
     return points
 
 
+# the real-number model
+
+def model_offsets(fit, words, folder):
+    """Offsets of words from the SystemVerilog comparator model with the fitted unit and latch offsets."""
+    folder.mkdir(parents=True, exist_ok=True)
+    plusargs = [f"+delta{unit}_mv={value:.6f}" for unit, value in enumerate(fit.delta)]
+    plusargs += [f"+latch_mv={fit.latch:.6f}", "+words=" + ",".join(f"{word:02x}" for word in words)]
+    output = measure.run_icarus("tb_model_offsets", MODEL_SOURCES, folder, "model_offsets", plusargs)
+    found = measure.printed_figures(output, [f"offset_{word:02x}_mv" for word in words], folder / "model_offsets.log")
+    return [found[f"offset_{word:02x}_mv"] for word in words]
+
+
 # benches
 
 def agreement(environment, workers=WORKERS):
@@ -357,7 +372,10 @@ def agreement(environment, workers=WORKERS):
     measured = {word: found[word] for word in words}
 
     fit = measure.fit_offsets(FIT_WORDS, [measured[word] for word in FIT_WORDS])
-    predicted = fit.predict(HELD_OUT_WORDS)
+    predicted = model_offsets(fit, HELD_OUT_WORDS, pathlib.Path(environment["SIGNOFF_DIR"]) / "model")
+    # the model must hold the equation that the fit solved
+    if measure.worst_error(predicted, fit.predict(HELD_OUT_WORDS)) > 1e-4:
+        raise BenchError("the comparator model's word offsets differ from the fitted equation")
     held_out = [measured[word] for word in HELD_OUT_WORDS]
 
     # a series offset in the inp line lowers the word's 50 % point by that much
@@ -376,7 +394,7 @@ def agreement(environment, workers=WORKERS):
     for word in words:
         role = "fit" if word in FIT_WORDS else "held out"
         print(f"* word {word:08b} ({role}): {measured[word]:+.3f} mV measured, "
-              f"{fit.predict([word])[0]:+.3f} mV from the fit")
+              f"{fit.predict([word])[0]:+.3f} mV from the fitted model")
     for word, reading in zip(PLANTED_WORDS, readings):
         print(f"* word {word:08b}: {SERIES_OFFSET} mV in series with inp read back as {reading:.4f} mV")
     for temperature, value in zip(DRIFT_TEMPERATURES, drifted):

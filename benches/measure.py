@@ -2,7 +2,9 @@
 
 import math
 import os
+import pathlib
 import re
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -13,6 +15,7 @@ BOLTZMANN = 1.380649e-23
 UNDECIDED = -1
 UNITS = 8
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # a log line that fails a run: an error or fatal message, or a time step that fell too small
 NGSPICE_FAILURE = re.compile(r"^\s*(?i:error|fatal)|Timestep too small")
@@ -499,6 +502,50 @@ def run_ngspice(deck, folder, name, failure=NGSPICE_FAILURE):
     bad = [line.strip() for line in log.read_text(errors="replace").splitlines() if failure.search(line)]
     if done.returncode != 0 or bad:
         raise MeasurementError(f"ngspice failed on {path.name}: {bad[:2] or f'exit {done.returncode}'}; see {log}")
+
+
+def run_icarus(top, sources, folder, name, plusargs=(), parameters=None):
+    """Compiles sources (relative to the project) with iverilog for top and runs it with vvp.
+
+    Returns vvp's output. A missing tool, a failed compile or a non-zero exit fails the run.
+    """
+    for program in ("iverilog", "vvp"):
+        if shutil.which(program) is None:
+            raise MeasurementError(f"{program} is not installed")
+    image = folder / f"{name}.vvp"
+    log = folder / f"{name}.log"
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(image)]
+    command += [f"-P{top}.{key}={value}" for key, value in (parameters or {}).items()]
+    command += [str(ROOT / source) for source in sources]
+    built = subprocess.run(command, capture_output=True, text=True)
+    if built.returncode != 0:
+        log.write_text(built.stdout + built.stderr)
+        raise MeasurementError(f"iverilog failed on {top}; see {log}")
+    done = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, cwd=folder)
+    log.write_text(built.stdout + built.stderr + done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise MeasurementError(f"vvp exited {done.returncode} on {top}; see {log}")
+    return done.stdout
+
+
+def printed_figures(output, names, source):
+    """The named figures of a run's output, each printed exactly once as 'name = number'."""
+    found = {}
+    for line in output.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match and match[1] in names:
+            if match[1] in found:
+                raise MeasurementError(f"{match[1]} is printed twice in {source}")
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise MeasurementError(f"cannot read '{line.strip()}' in {source}") from None
+            if not math.isfinite(found[match[1]]):
+                raise MeasurementError(f"{match[1]} is not finite in {source}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"{source} has no {', '.join(missing)}")
+    return found
 
 
 def compose_deck(template, header, netlist, stdcells=STDCELLS):

@@ -477,7 +477,7 @@ def test_bench_follows_a_step_that_moved_between_passes(monkeypatch):
             assert found[word] == pytest.approx(offset + shift, abs=agree.STEPS[-1] / 2 + 1e-9)
 
 
-def test_bench_agreement_and_drift(monkeypatch, capsys):
+def test_bench_agreement_and_drift(monkeypatch, capsys, tmp_path):
     generator = np.random.default_rng(11)
     delta = generator.normal(0.0, 4.0, 8)
     words = agree.FIT_WORDS + agree.HELD_OUT_WORDS
@@ -492,7 +492,7 @@ def test_bench_agreement_and_drift(monkeypatch, capsys):
             return offsets[word] + (change if word == calibrated else 5.0 * change)
 
         monkeypatch.setattr(agree, "simulate", fake_simulator(offset_of))
-        figures = agree.agreement({})
+        figures = agree.agreement({"SIGNOFF_DIR": str(tmp_path)})
         assert figures["max_error_mv"] == pytest.approx(0.25, abs=0.011)
         assert figures["fit_residual_mv"] < 0.011
         assert figures["drift_mv"] == pytest.approx(max(abs(cold), abs(hot)), abs=0.011)
@@ -501,15 +501,15 @@ def test_bench_agreement_and_drift(monkeypatch, capsys):
     assert f"word {calibrated:08b} at -40 C" in capsys.readouterr().out
 
 
-def test_bench_reads_a_planted_series_offset(monkeypatch):
+def test_bench_reads_a_planted_series_offset(monkeypatch, tmp_path):
     generator = np.random.default_rng(5)
     words = agree.FIT_WORDS + agree.HELD_OUT_WORDS
     offsets = dict(zip(words, model_offsets(words, generator.normal(0.0, 4.0, 8), -0.3)))
     monkeypatch.setattr(agree, "simulate", fake_simulator(lambda word, temperature: offsets[word]))
-    assert agree.agreement({})["planted_error_mv"] <= 0.01 + 1e-9
+    assert agree.agreement({"SIGNOFF_DIR": str(tmp_path)})["planted_error_mv"] <= 0.01 + 1e-9
 
 
-def test_bench_reports_a_planted_offset_read_wrongly(monkeypatch):
+def test_bench_reports_a_planted_offset_read_wrongly(monkeypatch, tmp_path):
     generator = np.random.default_rng(5)
     words = agree.FIT_WORDS + agree.HELD_OUT_WORDS
     offsets = dict(zip(words, model_offsets(words, generator.normal(0.0, 4.0, 8), -0.3)))
@@ -520,7 +520,7 @@ def test_bench_reports_a_planted_offset_read_wrongly(monkeypatch):
         return fake_simulator(lambda word, temperature: offsets[word])(name, schedule, environment, temperature)
 
     monkeypatch.setattr(agree, "simulate", simulate)
-    assert agree.agreement({})["planted_error_mv"] == pytest.approx(agree.SERIES_OFFSET, abs=0.011)
+    assert agree.agreement({"SIGNOFF_DIR": str(tmp_path)})["planted_error_mv"] == pytest.approx(agree.SERIES_OFFSET, abs=0.011)
 
 
 def path_simulator(core, normal, calibration, hysteresis=0.0):
@@ -656,3 +656,19 @@ def test_stimulus_of_the_core():
     assert ".param cal_level=1.2" in cold and ".param run_temp=-40" in cold
     with pytest.raises(agree.BenchError):
         agree.stimulus(schedule, environment, front_end="nokit")
+
+
+def test_model_offsets_follow_the_fit(tmp_path):
+    delta = np.array([1.2, -0.4, 3.0, -2.2, 0.5, -1.1, 0.8, -1.8])
+    fit = measure.OffsetFit(delta - delta.mean(), -0.35, 0.0)
+    words = agree.HELD_OUT_WORDS
+    assert agree.model_offsets(fit, words, tmp_path) == pytest.approx(list(fit.predict(words)), abs=2e-6)
+
+
+def test_model_offsets_fail_on_a_garbled_line(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.printed_figures("offset_0f_mv = 1.0\noffset_17_mv = nan\n", ["offset_0f_mv", "offset_17_mv"], "text")
+    with pytest.raises(measure.MeasurementError):
+        measure.printed_figures("offset_0f_mv = 1.0\n", ["offset_0f_mv", "offset_17_mv"], "text")
+    with pytest.raises(measure.MeasurementError):
+        measure.printed_figures("offset_0f_mv = 1.0\noffset_0f_mv = 1.0\n", ["offset_0f_mv"], "text")
