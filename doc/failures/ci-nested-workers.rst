@@ -1,0 +1,27 @@
+Sign-off run time doubled by nested ngspice workers
+===================================================
+
+The clean-clone CI runs at be30256 and 99bba03 took 3367 s and more than an hour, and the landing of the
+comparator's layout took 4120 s, against an aim of 30 minutes. Their longest trip run took 1744 s, and the
+agree and paths benches ran past 30-minute time-outs.
+
+Cause: signoff keeps the machine's cores busy with bench runs, and the agree, agree_planted and paths runs
+each started four more ngspice workers of their own. With nine such runs among the eight trip runs the
+machine carried up to about 30 ngspice processes on 8 cores. Every run then took several times its own
+CPU time. The dither bench, for example, took 1078 s in the run at be30256 and takes 208 s at typical on a
+machine with four other runs.
+
+Fix:
+
+- The agree bench reads the planted 0.137 mV in its own ramps, as two more sections of its first runs, so
+  the agree_planted bench is gone.
+- The agree bench starts two workers and the paths bench three, which keeps one agree run at about 8
+  minutes (821 core-seconds at typical with one worker, plus two planted sections) and one paths corner at
+  about 5 minutes (550 to 600 core-seconds).
+- The model bench runs the unit Monte Carlo and the latch-stage probe at each corner and sample, so their
+  own benches are gone, and it reads the probe's first two passes only.
+
+Times of single runs on this machine with four to six other ngspice runs beside them, before the changes
+above: trip at typical 512 s, trip at slow_cold with the extracted comparator 672 s (the 12-minute line is
+720 s), agree at typical with one worker 973 s, paths at typical with one worker 721 s, latch-offset probe
+218 s, dither 208 s, unit Monte Carlo 27 s.
