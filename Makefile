@@ -4,7 +4,7 @@ SIGNOFF_CONFIG := signoff/dapple_trip.toml
 BUILD := build
 IVERILOG ?= iverilog
 
-.PHONY: all deps rtl layout kit-rules trip test signoff crossings plots clean
+.PHONY: all deps rtl layout kit-rules flow trip test signoff crossings plots clean
 
 all: rtl
 
@@ -30,6 +30,10 @@ $(LAYOUT_GDS): layout/dt_comparator.py
 # the kit's LU.b and wide-line spacing rules, measured on the drawn first stage by our own script
 kit-rules: deps layout
 	python3 layout/kit_rules.py $(LAYOUT_GDS)
+
+# calibration logic through the kit's OpenROAD flow to detailed route, COUNT = 64
+flow:
+	python3 flow/run_flow.py --work $(BUILD)/flow
 
 # Python packages that the benches and tests import
 deps:
