@@ -200,6 +200,8 @@ module tb_model_population;
             if (done_time[k] - release_time > longest)
                 longest = done_time[k] - release_time;
             unresolved_count += unresolved[k];
+            $display("* instance %0d: %.4f mV before, %.4f mV after, %0s", k, uncalibrated_mv[k], residual_mv[k],
+                     unresolved[k] ? "unresolved" : "resolved");
         end
         $display("uncal_sigma_mv = %.4f", sigma(1'b0));
         $display("residual_sigma_mv = %.4f", sigma(1'b1));
