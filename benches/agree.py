@@ -19,10 +19,17 @@ import measure  # noqa: E402
 AGREE_DECK = HERE / "agree.sp"
 PATHS_DECK = HERE / "paths.sp"
 
+# the comparator model, which predicts the held-out words from the fit
+MODEL_SOURCES = ["model/dt_comparator_model.sv", "benches/model_population.sv"]
+
 # two complementary pairs among the fit words give rank 8
 FIT_WORDS = [0x0F, 0xF0, 0x33, 0xCC, 0x95, 0xAA, 0x53, 0x1E, 0x2D, 0x66, 0x69, 0x87]
 HELD_OUT_WORDS = [0x17, 0x1B, 0x3A, 0x4D, 0x71, 0x8E, 0xB4, 0xD8]
+
+# a known series offset in the inp line, read back on two words
 PLANTED_WORDS = [0x0F, 0xF0]
+SERIES_OFFSET = 0.137
+
 DRIFT_TEMPERATURES = [-40.0, 125.0]
 
 # ramps in mV of differential input, each pass stepping finer around the last 50 % point
@@ -343,16 +350,36 @@ def ramp_passes(name, sections, environment, temperature=None, front_end=None, s
     return points
 
 
+# the real-number model
+
+def model_offsets(fit, words, folder):
+    """Offsets of words from the SystemVerilog comparator model with the fitted unit and latch offsets."""
+    folder.mkdir(parents=True, exist_ok=True)
+    plusargs = [f"+delta{unit}_mv={value:.6f}" for unit, value in enumerate(fit.delta)]
+    plusargs += [f"+latch_mv={fit.latch:.6f}", "+words=" + ",".join(f"{word:02x}" for word in words)]
+    output = measure.run_icarus("tb_model_offsets", MODEL_SOURCES, folder, "model_offsets", plusargs)
+    found = measure.printed_figures(output, [f"offset_{word:02x}_mv" for word in words], folder / "model_offsets.log")
+    return [found[f"offset_{word:02x}_mv"] for word in words]
+
+
 # benches
 
 def agreement(environment, workers=WORKERS):
     words = FIT_WORDS + HELD_OUT_WORDS
-    measured = ramp_passes("words", [(word, word, -COARSE_SPAN, COARSE_SPAN, 0.0) for word in words], environment,
-                           workers=workers)
+    sections = [(word, word, -COARSE_SPAN, COARSE_SPAN, 0.0) for word in words]
+    sections += [((word, SERIES_OFFSET), word, -COARSE_SPAN, COARSE_SPAN, SERIES_OFFSET) for word in PLANTED_WORDS]
+    found = ramp_passes("words", sections, environment, workers=workers)
+    measured = {word: found[word] for word in words}
 
     fit = measure.fit_offsets(FIT_WORDS, [measured[word] for word in FIT_WORDS])
-    predicted = fit.predict(HELD_OUT_WORDS)
+    predicted = model_offsets(fit, HELD_OUT_WORDS, pathlib.Path(environment["SIGNOFF_DIR"]) / "model")
+    # the model must hold the equation that the fit solved
+    if measure.worst_error(predicted, fit.predict(HELD_OUT_WORDS)) > 1e-4:
+        raise BenchError("the comparator model's word offsets differ from the fitted equation")
     held_out = [measured[word] for word in HELD_OUT_WORDS]
+
+    # a series offset in the inp line lowers the word's 50 % point by that much
+    readings = [measured[word] - found[(word, SERIES_OFFSET)] for word in PLANTED_WORDS]
 
     calibrated = measure.smallest_offset(measured)
     offset = measured[calibrated]
@@ -367,30 +394,21 @@ def agreement(environment, workers=WORKERS):
     for word in words:
         role = "fit" if word in FIT_WORDS else "held out"
         print(f"* word {word:08b} ({role}): {measured[word]:+.3f} mV measured, "
-              f"{fit.predict([word])[0]:+.3f} mV from the fit")
+              f"{fit.predict([word])[0]:+.3f} mV from the fitted model")
+    for word, reading in zip(PLANTED_WORDS, readings):
+        print(f"* word {word:08b}: {SERIES_OFFSET} mV in series with inp read back as {reading:.4f} mV")
     for temperature, value in zip(DRIFT_TEMPERATURES, drifted):
         print(f"* word {calibrated:08b} at {temperature:g} C: {value:+.3f} mV")
     print(f"* latch offset {fit.latch:+.3f} mV, centred unit offsets " + " ".join(f"{d:+.3f}" for d in fit.delta))
 
     return {
         "max_error_mv": measure.worst_error(predicted, held_out),
+        "planted_error_mv": measure.worst_error(readings, [SERIES_OFFSET] * len(readings)),
         "drift_mv": measure.largest_change(offset, drifted),
         "offset_min_mv": min(measured.values()),
         "offset_max_mv": max(measured.values()),
         "fit_residual_mv": fit.residual,
     }
-
-
-def planted_offset(environment, series_mv, workers=WORKERS):
-    """A series offset in the inp line lowers every word's 50 % point by that much."""
-    sections = [((word, planted), word, -COARSE_SPAN, COARSE_SPAN, planted)
-                for planted in (0.0, series_mv) for word in PLANTED_WORDS]
-    measured = ramp_passes("planted", sections, environment, group=lambda label: label, workers=workers)
-
-    readings = [measured[(word, 0.0)] - measured[(word, series_mv)] for word in PLANTED_WORDS]
-    for word, reading in zip(PLANTED_WORDS, readings):
-        print(f"* word {word:08b}: {measured[(word, 0.0)]:+.4f} mV, planted offset read as {reading:.4f} mV")
-    return {"planted_error_mv": measure.worst_error(readings, [series_mv] * len(readings))}
 
 
 def source_time_constants(environment, front_end):
@@ -495,8 +513,6 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--paths", action="store_true",
                         help="compare the offset through the divider in normal and calibration mode")
-    parser.add_argument("--series-offset-mv", type=float,
-                        help="plant this offset in series with inp and read it back, in place of the agreement")
     parser.add_argument("--workers", type=int, default=WORKERS, help="parallel ngspice runs, one thread each")
     parser.add_argument("--stimulus", metavar="FOLDER",
                         help="only write a sample stimulus of word 00001111 for the deck into FOLDER")
@@ -515,10 +531,8 @@ def main():
 
     if arguments.paths:
         figures = path_difference(environment, arguments.workers)
-    elif arguments.series_offset_mv is None:
-        figures = agreement(environment, arguments.workers)
     else:
-        figures = planted_offset(environment, arguments.series_offset_mv, arguments.workers)
+        figures = agreement(environment, arguments.workers)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["core_seconds"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():

@@ -3,9 +3,6 @@
 
 import os
 import pathlib
-import re
-import shutil
-import subprocess
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -16,9 +13,7 @@ import measure  # noqa: E402
 import noise  # noqa: E402
 import unit_mc  # noqa: E402
 
-ROOT = HERE.parent
-SOURCES = [ROOT / "model" / "dt_comparator_model.sv", ROOT / "rtl" / "dt_calibration.sv",
-           ROOT / "benches" / "model_population.sv"]
+SOURCES = ["model/dt_comparator_model.sv", "rtl/dt_calibration.sv", "benches/model_population.sv"]
 TOP = "tb_model_population"
 COUNT = 64
 INSTANCES = 200
@@ -32,7 +27,6 @@ LATCH_STEPS = latch_offset.STEPS[:2]
 PARAMETERS = ("unit_sigma_mv", "latch_offset_sigma_mv", "latch_offset_mean_mv", "noise_sigma_mv",
               "t0_ps", "tau_ps", "vsat_mv")
 POPULATION = ("uncal_sigma_mv", "residual_sigma_mv", "residual_max_mv", "unresolved", "cal_time_us")
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class BenchError(RuntimeError):
@@ -86,54 +80,18 @@ def plusargs(parameters):
     return [f"+{name}={value:.6g}" for name, value in values.items()] + [f"+instances={INSTANCES}", f"+seed={SEED}"]
 
 
-def read_figures(text, names):
-    """Each named figure exactly once as "name = number"; integer counts must be whole."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise BenchError(f"{name} is printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise BenchError(f"garbled figure '{line.strip()}'") from None
-        if number != number or number in (float("inf"), float("-inf")):
-            raise BenchError(f"{name} is not finite")
-        found[name] = number
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"the population bench did not print {', '.join(missing)}")
-    if found.get("unresolved", 0.0) != int(found.get("unresolved", 0.0)):
-        raise BenchError("unresolved is not a whole count")
-    return found
+def population_figures(output):
+    """The population bench's figures, each printed once; unresolved must be a whole count."""
+    figures = measure.printed_figures(output, POPULATION, "the population bench")
+    count = figures["unresolved"]
+    if count < 0 or count != int(count):
+        raise BenchError(f"unresolved = {count:g} is not a whole count")
+    return figures
 
 
 def population(folder, parameters):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} is not installed")
-    for source in SOURCES:
-        if not source.is_file():
-            raise BenchError(f"{source.relative_to(ROOT)} is missing")
-
-    compiled = folder / "model_population.vvp"
-    compile_log = folder / "model_population_compile.log"
-    with open(compile_log, "w") as stream:
-        done = subprocess.run(["iverilog", "-g2012", "-s", TOP, f"-P{TOP}.COUNT={COUNT}", "-o", str(compiled)]
-                              + [str(source) for source in SOURCES], stdout=stream, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise BenchError(f"iverilog failed, exit {done.returncode}; see {compile_log}")
-
-    run_log = folder / "model_population.log"
-    done = subprocess.run(["vvp", "-n", str(compiled)] + plusargs(parameters), cwd=folder,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-    run_log.write_text(done.stdout)
-    if done.returncode != 0 or re.search(r"^\s*(FATAL|ERROR)", done.stdout, re.MULTILINE):
-        raise BenchError(f"vvp failed, exit {done.returncode}; see {run_log}")
-    return read_figures(done.stdout, POPULATION)
+    output = measure.run_icarus(TOP, SOURCES, folder, "model_population", plusargs(parameters), {"COUNT": COUNT})
+    return population_figures(output)
 
 
 def main():
@@ -157,5 +115,5 @@ def main():
 
 if __name__ == "__main__":
     measure.run_bench("model", main, (BenchError, measure.MeasurementError, measure.RawFileError,
-                                      unit_mc.BenchError, latch_offset.BenchError, subprocess.SubprocessError,
-                                      OSError, KeyError, ValueError))
+                                      unit_mc.BenchError, latch_offset.BenchError, OSError, KeyError,
+                                      ValueError))

@@ -141,7 +141,7 @@ def test_missing_or_edge_threshold_fails(threshold):
 
 # population figures
 
-POPULATION_LOG = """VCD info: nothing dumped
+POPULATION_LOG = """* instance 0: 3.1000 mV before, 0.2000 mV after, resolved
 uncal_sigma_mv = 3.91
 residual_sigma_mv = 0.84
 residual_max_mv = 7.2
@@ -151,7 +151,7 @@ cal_time_us = 17.93
 
 
 def test_population_figures_read_back():
-    figures = model.read_figures(POPULATION_LOG, model.POPULATION)
+    figures = model.population_figures(POPULATION_LOG)
     assert figures == {"uncal_sigma_mv": 3.91, "residual_sigma_mv": 0.84, "residual_max_mv": 7.2,
                        "unresolved": 3.0, "cal_time_us": 17.93}
 
@@ -161,12 +161,13 @@ def test_population_figures_read_back():
     POPULATION_LOG.replace("0.84", "0.8.4"),
     POPULATION_LOG.replace("7.2", "nan"),
     POPULATION_LOG.replace("unresolved = 3", "unresolved = 2.5"),
+    POPULATION_LOG.replace("unresolved = 3", "unresolved = -1"),
     POPULATION_LOG + "residual_sigma_mv = 0.91\n",
     "",
 ])
 def test_missing_or_garbled_population_figures_fail(text):
-    with pytest.raises(model.BenchError):
-        model.read_figures(text, model.POPULATION)
+    with pytest.raises((model.BenchError, MeasurementError)):
+        model.population_figures(text)
 
 
 def test_plusargs_carry_every_parameter_and_the_model_sign():
