@@ -42,12 +42,23 @@ def integration_point(folder, header, netlist, vdd):
 
 
 def fixture_noise(folder, header, netlist, vtrip, integration_time, series_ohms=0.0, series_noisy=True):
+    """Input-referred noise over 0 to 1/(2 T_int), with the input network's own filtering kept.
+
+    ngspice refers the output noise to the input through the whole gain, which falls above the
+    pole of the input resistance with the unit gates. Noise that this pole filters would then be
+    restored, and the first stage's own noise raised. Multiplying by the input network's response
+    (the ac run's unit gate difference) refers it through the first stage alone.
+    """
     # no series resistor is a noiseless 1 mOhm
     resistance, noisy = (series_ohms, int(series_noisy)) if series_ohms > 0 else (1e-3, 0)
     (folder / "noise_bias.inc").write_text(f".param vtrip={vtrip:.6f} rseries={resistance:g} rnoisy={noisy}\n")
     measure.run_ngspice(measure.compose_deck(FIXTURE_DECK.read_text(), header, netlist), folder, "fixture")
     plot = measure.read_plot(folder / "fixture.raw", "noise")
-    return measure.integrated_noise(plot.scale, np.abs(plot.vector("inoise_spectrum")), integration_time)
+    gates = measure.read_plot(folder / "fixture_gates.raw", "ac")
+    if len(gates.scale) != len(plot.scale) or np.max(np.abs(np.real(gates.scale) / plot.scale - 1)) > 1e-6:
+        raise measure.MeasurementError("the fixture's ac and noise runs have different frequencies")
+    response = np.abs(gates.vector("gates"))
+    return measure.integrated_noise(plot.scale, np.abs(plot.vector("inoise_spectrum")) * response, integration_time)
 
 
 def estimate(folder, header, netlist, vdd, series_ohms=0.0, integration_scale=1.0):

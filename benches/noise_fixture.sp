@@ -24,6 +24,10 @@ rhp dip tp 10k noisy=0
 rhn din tn 10k noisy=0
 
 .control
+* response of the unit gates to the input, through the input resistance and gate switches
+ac dec 20 1k 100g
+let gates = v(xcmp.g0) - v(xcmp.g4)
+write fixture_gates.raw gates
 noise v(dip,din) vd dec 20 1k 100g
 setplot noise1
 write fixture.raw inoise_spectrum

@@ -1,10 +1,11 @@
-"""Known answers of the noise fixture: a series resistor adds 4kTR over the band, and T_int sets the band."""
+"""Known answers of the noise fixture: a series resistor adds 4kTR over the band below its pole, and T_int sets the band."""
 
 import math
 import os
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -44,21 +45,42 @@ def test_integration_point_is_plausible(setup):
     assert 0.2 < level < VDD
 
 
-def test_series_resistor_adds_its_thermal_noise(setup):
+def gate_band_power(folder, integration_time):
+    """Integral of the unit gates' squared response to the input over the band, in hertz."""
+    gates = measure.read_plot(folder / "fixture_gates.raw", "ac")
+    return measure.integrated_noise(np.real(gates.scale), np.abs(gates.vector("gates")), integration_time) ** 2
+
+
+def test_series_resistor_adds_its_thermal_noise_as_the_gates_see_it(setup):
     folder, header, netlist, integration_time, level = setup
-    resistance = 10e3
+    # 200 Ohm, far below the gate switches' own resistance, so the response hardly moves with it
+    resistance = 200.0
     # the same resistor without its noise loads the input alike, so the difference is its noise alone
     plain = noise.fixture_noise(folder, header, netlist, level, integration_time, resistance, series_noisy=False)
     loaded = noise.fixture_noise(folder, header, netlist, level, integration_time, resistance)
-    expected = measure.thermal_noise_density(resistance, TEMPERATURE) ** 2 / (2 * integration_time)
+    expected = measure.thermal_noise_density(resistance, TEMPERATURE) ** 2 * gate_band_power(folder, integration_time)
     assert loaded ** 2 - plain ** 2 == pytest.approx(expected, rel=0.05)
+    # and within the band the gates follow the input closely, so this is near 4kTR over the band
+    assert expected == pytest.approx(
+        measure.thermal_noise_density(resistance, TEMPERATURE) ** 2 / (2 * integration_time), rel=0.4)
 
 
-def test_doubled_integration_time_lowers_estimate_by_root_two(setup):
+def test_noise_beyond_the_input_pole_is_filtered(setup):
     folder, header, netlist, integration_time, level = setup
+    # 20 kOhm with the gate capacitance has its pole inside the band, which filters its noise as the signal
+    resistance = 20e3
+    plain = noise.fixture_noise(folder, header, netlist, level, integration_time, resistance, series_noisy=False)
+    loaded = noise.fixture_noise(folder, header, netlist, level, integration_time, resistance)
+    unfiltered = measure.thermal_noise_density(resistance, TEMPERATURE) ** 2 / (2 * integration_time)
+    assert 0.02 * unfiltered < loaded ** 2 - plain ** 2 < 0.5 * unfiltered
+
+
+def test_doubled_integration_time_lowers_estimate(setup):
+    folder, header, netlist, integration_time, level = setup
+    # white noise would fall by root two; the gate switches' filtered noise falls less
     single = noise.fixture_noise(folder, header, netlist, level, integration_time)
     double = noise.fixture_noise(folder, header, netlist, level, 2 * integration_time)
-    assert single / double == pytest.approx(math.sqrt(2), rel=0.05)
+    assert 1.15 < single / double < math.sqrt(2) * 1.02
 
 
 def test_missing_spectrum_fails(setup, tmp_path):
