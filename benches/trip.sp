@@ -5,7 +5,7 @@ DAPPLE-TRIP rail trip point after calibration
 .include ../circuits/dt_latch.sp
 .include ../circuits/dt_clock_buffer.sp
 
-.param t_release=321n t_cal_end=1456n t_rail_up=1470n t_rail_set=1520n t_ramp=2270n t_stop=4270n
+.param t_release=321n t_cal_end=1460n t_rail_up=1470n t_rail_set=1520n t_ramp=2270n t_stop=4270n
 * The ramp starts 750 ns after the rail is set, ten vdiv time constants at slow (73 ns), and 10 mV
 * below the rail's nominal level. A trip point below the ramp's start fails the run.
 .param rail_start={vrail-10m} ramp_rate=10m

@@ -218,7 +218,7 @@ Calibration
 -----------
 
 Calibration starts two cycles after the synchronised release of rst_n and takes 2 + 70·COUNT cycles and a
-few more, 284 cycles at COUNT = 4 (1.14 us, the trip bench) and 17.9 us at COUNT = 64 (the product), both
+few more, 285 cycles at COUNT = 4 (1.14 us, the trip bench) and 17.9 us at COUNT = 64 (the product), both
 from the Icarus tests. While cal is high the input select shorts inp to inn and connects them to the
 vcalp and vrefn replicas of the reference. The word changes on the falling clock edge, and a word change
 leaves at most 0.039 mV on any unit gate at the next rising edge at slow_cold (word_change bench, core

@@ -26,31 +26,38 @@ module dt_calibration #(
     localparam logic [WIDTH-1:0] LAST_SAMPLE = WIDTH'(COUNT - 1);
     localparam logic [WIDTH-1:0] SATURATED = WIDTH'(COUNT);
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         DISCARD_FIRST,
         DISCARD_SECOND,
         MEASURE,
+        LAST_COMPARE,
         FINISHED
     } state_t;
 
-    state_t           state;
-    logic [1:0]       reset_sync;
-    logic             reset_sync_n;
-    logic [7:0]       word;
-    logic [WIDTH-1:0] sample_count;
-    logic [WIDTH-1:0] count_p;
-    logic [WIDTH-1:0] count_n;
-    logic [7:0]       best_word;
-    logic [WIDTH-1:0] best_magnitude;
+    state_t                state;
+    logic [1:0]            reset_sync;
+    logic                  reset_sync_n;
+    logic [7:0]            word;
+    logic [7:0]            next_word;
+    logic [WIDTH-1:0]      sample_count;
+    logic signed [WIDTH:0] difference;
+    logic                  decided;
+    logic                  closing;
+    logic [7:0]            best_word;
+    logic [WIDTH-1:0]      best_magnitude;
 
-    logic             decision_p;
-    logic             decision_n;
-    logic [WIDTH-1:0] total_p;
-    logic [WIDTH-1:0] total_n;
-    logic [WIDTH-1:0] magnitude;
-    logic             decided;
-    logic             last_sample;
-    logic [7:0]       next_word;
+    logic                  decision_p;
+    logic                  decision_n;
+    logic signed [WIDTH:0] start;
+    logic signed [WIDTH:0] total;
+    logic [WIDTH-1:0]      magnitude;
+    logic                  last_sample;
+
+    // word changes on the edge after its last sample and next_word one edge later. a reads
+    // next_word COUNT - 1 edges after that last sample, so COUNT must be 3 or more.
+    if (COUNT < 3) begin : count_check
+        $error("dt_calibration needs COUNT of 3 or more");
+    end
 
     // Next larger word of the same popcount (Gosper)
     function automatic logic [7:0] next_permutation(input logic [7:0] value);
@@ -78,7 +85,7 @@ module dt_calibration #(
 
     // Decision decode. outp and outn are sampled without a synchroniser because the SR latch
     // holds them across the sampling edge. An X or Z matches no case item, so an unknown
-    // latch state counts for neither counter in simulation as it does in gates.
+    // latch state counts as no decision in simulation as it does in gates.
     always_comb begin
         decision_p = 1'b0;
         decision_n = 1'b0;
@@ -89,47 +96,58 @@ module dt_calibration #(
         endcase
     end
 
-    // Counts with this edge's sample
-    assign total_p = count_p + WIDTH'(decision_p);
-    assign total_n = count_n + WIDTH'(decision_n);
-    assign magnitude = (total_p > total_n) ? total_p - total_n : total_n - total_p;
-    assign decided = (total_p != '0) || (total_n != '0);
+    // D = CNT_P - CNT_N with this edge's sample. A word's count holds through the edge after its
+    // last sample, where the next word's starts from zero. The decision comes up to 1 ns into
+    // the cycle, so it only selects between sums formed from the registers.
+    assign start = closing ? '0 : difference;
+    assign total = decision_p ? start + 1 : decision_n ? start - 1 : start;
     assign last_sample = (state == MEASURE) && (sample_count == LAST_SAMPLE);
-    assign next_word = next_permutation(word);
 
-    // Counting and search on the rising edge. The sample taken at an edge is the decision of
-    // the edge before, so it belongs to word, which a showed at that earlier edge.
+    // |D| of the word closed at the edge before
+    assign magnitude = WIDTH'((difference < 0) ? -difference : difference);
+
+    // Counting on the rising edge. The sample taken at an edge is the decision of the edge
+    // before, made with the word that a showed then.
     always_ff @(posedge clk or negedge reset_sync_n)
         if (!reset_sync_n) begin
             state <= DISCARD_FIRST;
             word <= FIRST_WORD;
+            next_word <= next_permutation(FIRST_WORD);
             sample_count <= '0;
-            count_p <= '0;
-            count_n <= '0;
+            difference <= '0;
+            decided <= 1'b0;
+            closing <= 1'b0;
             best_word <= FIRST_WORD;
             best_magnitude <= SATURATED;
         end else begin
+            next_word <= next_permutation(word);
+            closing <= last_sample;
+
+            // Search one edge after a word's last sample, off the decision's path. A word with
+            // no valid decision is no candidate, and only a smaller |D| replaces the best, so the
+            // first of equal words is kept.
+            if (closing && decided && magnitude < best_magnitude) begin
+                best_word <= word;
+                best_magnitude <= magnitude;
+            end
+
             case (state)
                 DISCARD_FIRST: state <= DISCARD_SECOND;
                 DISCARD_SECOND: state <= MEASURE;
-                MEASURE:
+                MEASURE: begin
+                    difference <= total;
+                    decided <= (decided && !closing) || decision_p || decision_n;
+                    if (closing)
+                        word <= next_word;
                     if (last_sample) begin
-                        if (decided && magnitude < best_magnitude) begin
-                            best_word <= word;
-                            best_magnitude <= magnitude;
-                        end
                         sample_count <= '0;
-                        count_p <= '0;
-                        count_n <= '0;
                         if (word == LAST_WORD)
-                            state <= FINISHED;
-                        else
-                            word <= next_word;
+                            state <= LAST_COMPARE;
                     end else begin
                         sample_count <= sample_count + 1'b1;
-                        count_p <= total_p;
-                        count_n <= total_n;
                     end
+                end
+                LAST_COMPARE: state <= FINISHED;
                 default: ;
             endcase
         end

@@ -76,10 +76,10 @@ def test_latch_offset_outside_the_span_leaves_every_instance_unresolved(benches)
 
 
 def test_calibration_time_is_fixed_by_count(benches):
-    # release 0.3 of a period after a rising edge, 4 + 70 * 64 rising edges, done on the falling edge after
+    # release 0.3 of a period after a rising edge, 5 + 70 * 64 rising edges, done on the falling edge after
     figures = population(benches, "+instances=2", "+sigma_unit_mv=4", "+sigma_latch_mv=2",
                          "+latch_mean_mv=0", *DECISION)
-    assert figures["cal_time_us"] == pytest.approx((4 + 70 * 64 - 0.3 + 0.5) * 4e-3, abs=1e-4)
+    assert figures["cal_time_us"] == pytest.approx((5 + 70 * 64 - 0.3 + 0.5) * 4e-3, abs=1e-4)
 
 
 def test_seeds_are_fixed(benches):

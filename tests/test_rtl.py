@@ -87,7 +87,7 @@ def test_reset_count(build, count):
 def test_reset_during_search(build):
     figures, failures = simulate(build(4), "+phase=0.7", "+rereset=120")
     expect_clean(figures, failures)
-    assert figures["edges_to_done"] == 4 + WORDS * 4
+    assert figures["edges_to_done"] == 5 + WORDS * 4
 
 
 @pytest.mark.parametrize("mode", ["stuck_p", "stuck_n"])
@@ -105,7 +105,7 @@ def test_search(build, count, offset_seed, noise_seed):
     figures, failures = simulate(build(count), f"+offset_seed={offset_seed}",
                                  f"+noise_seed={noise_seed}")
     expect_clean(figures, failures)
-    assert figures["edges_to_done"] == 4 + WORDS * count
+    assert figures["edges_to_done"] == 5 + WORDS * count
     assert figures["final_word"] == figures["reference_word"]
     if count == 4:
         assert figures["cal_cycles"] <= 300
@@ -122,6 +122,15 @@ def test_search_keeps_first_minimum(build):
 def test_invalid_pairs_count_for_neither(build):
     figures, failures = simulate(build(4), "+invalid_every=3")
     expect_clean(figures, failures)
+
+
+def test_comparator_falls_silent(build):
+    """Without noise every word that gets decisions saturates, and the words after the comparator
+    falls silent have |D| = 0 with no valid decision, so none of them may be kept."""
+    figures, failures = simulate(build(4), "+sigma_noise=0", "+silent_from=100")
+    expect_clean(figures, failures)
+    assert figures["resolved"] == 0
+    assert figures["final_word"] == FIRST_WORD
 
 
 def test_silent_comparator_unresolved(build):
@@ -180,7 +189,7 @@ def test_idle_after_done(build, tmp_path, clocking):
     expect_clean(figures, failures)
 
     flops = flop_names(4, tmp_path)
-    for expected in ("a", "cal", "done", "resolved", "word", "count_p", "count_n"):
+    for expected in ("a", "cal", "done", "resolved", "word", "next_word", "difference", "decided"):
         assert expected in flops, f"{expected} is not inferred as a flop: {sorted(flops)}"
     changes = value_changes(vcd, "dut")
     rises = [time for time, value in changes["done"] if value == "1"]
@@ -251,7 +260,7 @@ def test_cosim_smoke(tmp_path):
             figures[match.group(1)] = float(match.group(2))
     for name in ("done_ns", "cal_ns", "word", "resolved"):
         assert name in figures, f"the deck printed no {name}\n{output}"
-    assert 1156.0 < figures["done_ns"] < 1156.5
+    assert 1160.0 < figures["done_ns"] < 1160.5
     assert abs(figures["cal_ns"] - figures["done_ns"]) < 0.1
     assert figures["word"] == 0b0110_1100
     assert figures["resolved"] == 1

@@ -2,7 +2,7 @@ DAPPLE-TRIP calibration logic in d_cosim at COUNT = 4
 
 * The comparator source decides P on every edge until 520 ns and then alternates N, P,
 * so word 30 (8'b01101100) is the first with D = 0. Reset is released at 21 ns, and done
-* must rise on the falling edge at 1156 ns.
+* must rise on the falling edge at 1160 ns.
 
 .model dtcal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dt_calibration_count4.vvp"]
 + delay=10p

@@ -9,4 +9,4 @@ settle. With rst_n held low for only five cycles, the first words were counted o
 a word from that stretch was kept.
 
 Fix: the trip bench holds rst_n low for 80 cycles, which a power-on reset does anyway, so vcalp and inp
-have settled when counting starts. The calibration itself still takes 284 cycles from reset release.
+have settled when counting starts. The calibration itself still takes 285 cycles from reset release.

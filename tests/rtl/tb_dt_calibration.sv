@@ -24,6 +24,7 @@ module tb_comparator #(
     integer sigma_noise = 1000;
 
     integer invalid_every = 0;
+    integer silent_from = 0;
     logic [1:0] invalid [8] = '{2'bx0, 2'b1x, 2'bz1, 2'b11, 2'b00, 2'bxx, 2'b0z, 2'bzz};
 
     integer delta [8];
@@ -39,6 +40,7 @@ module tb_comparator #(
         void'($value$plusargs("noise_seed=%d", noise_seed));
         void'($value$plusargs("sigma_noise=%d", sigma_noise));
         void'($value$plusargs("invalid_every=%d", invalid_every));
+        void'($value$plusargs("silent_from=%d", silent_from));
         for (int i = 0; i < 8; i++)
             delta[i] = $dist_normal(offset_seed, 0, sigma_unit);
         latch_offset = $dist_normal(offset_seed, 0, sigma_latch);
@@ -72,6 +74,8 @@ module tb_comparator #(
             {p, n} = 2'bxx;
         if (invalid_every > 0 && edges_after_release % invalid_every == 0)
             {p, n} = invalid[(edges_after_release / invalid_every) % 8];
+        if (silent_from > 0 && edges_after_release >= silent_from)
+            {p, n} = 2'b00;
         if (edges_after_release <= unknown_edges)
             {p, n} = 2'bxx;
         #(DELAY) {outp, outn} = {p, n};
@@ -119,10 +123,10 @@ module tb_dt_calibration;
     logic [7:0] applied_word [$];
     logic [1:0] applied_decision [$];
 
-    // Per-word results taken from the logic on the edge that credits a word's last sample
+    // Per-word results taken from the logic on the edge that compares a word's |D|
     logic [7:0] closed_word [$];
-    integer     closed_p [$];
-    integer     closed_n [$];
+    integer     closed_difference [$];
+    logic       closed_decided [$];
 
     // Stimulus and clock gate
     always #(PERIOD / 2.0) clk = ~clk;
@@ -192,10 +196,10 @@ module tb_dt_calibration;
         end
 
     always @(posedge gclk)
-        if (dut.last_sample === 1'b1) begin
+        if (dut.closing === 1'b1) begin
             closed_word.push_back(dut.word);
-            closed_p.push_back(dut.total_p);
-            closed_n.push_back(dut.total_n);
+            closed_difference.push_back(dut.difference);
+            closed_decided.push_back(dut.decided);
         end
 
     always @(posedge done)
@@ -209,8 +213,8 @@ module tb_dt_calibration;
         applied_word.delete();
         applied_decision.delete();
         closed_word.delete();
-        closed_p.delete();
-        closed_n.delete();
+        closed_difference.delete();
+        closed_decided.delete();
         edges_to_done = 0;
     endtask
 
@@ -241,9 +245,9 @@ module tb_dt_calibration;
 
     // Reference search over the logged decisions. The first word keeps the last COUNT of
     // its decisions (the ones before them fall in reset and the discarded samples), every
-    // other word its first COUNT. The last word makes one more decision on the edge that
-    // credits its last sample, and that one belongs to nobody. A word with no valid decision
-    // is no candidate.
+    // other word its first COUNT. The last word makes two more decisions, on the edge that
+    // credits its last sample and on the one that compares its |D|, and those belong to nobody.
+    // A word with no valid decision is no candidate.
     task automatic check_search();
         int         start = 0;
         int         best_magnitude = COUNT;
@@ -268,8 +272,8 @@ module tb_dt_calibration;
                 fail($sformatf("first word applied for %0d edges", length));
             if (w > 0 && w < WORDS - 1 && length != COUNT)
                 fail($sformatf("word %b applied for %0d edges, not %0d", word, length, COUNT));
-            if (w == WORDS - 1 && length != COUNT + 1)
-                fail($sformatf("last word applied for %0d edges, not %0d", length, COUNT + 1));
+            if (w == WORDS - 1 && length != COUNT + 2)
+                fail($sformatf("last word applied for %0d edges, not %0d", length, COUNT + 2));
 
             first = (w == 0) ? start + length - COUNT : start;
             for (int k = first; k < first + COUNT && k < applied_decision.size(); k++) begin
@@ -284,14 +288,13 @@ module tb_dt_calibration;
 
             if (w >= closed_word.size())
                 fail($sformatf("no closing count for word %b", word));
-            else if (closed_word[w] !== word || closed_p[w] != p || closed_n[w] != n)
-                fail($sformatf("word %b credited P=%0d N=%0d as %b, reference P=%0d N=%0d",
-                               word, closed_p[w], closed_n[w], closed_word[w], p, n));
+            else if (closed_word[w] !== word || closed_difference[w] != p - n
+                     || closed_decided[w] !== (p + n > 0))
+                fail($sformatf("word %b credited D=%0d decided=%b as %b, reference P=%0d N=%0d",
+                               word, closed_difference[w], closed_decided[w], closed_word[w], p, n));
             if (w == 0 && comparator.mode != "silent" && comparator.invalid_every == 0
-                    && closed_p.size() > 0
-                    && closed_p[0] + closed_n[0] != COUNT)
-                fail($sformatf("first word got %0d valid decisions, not %0d",
-                               closed_p[0] + closed_n[0], COUNT));
+                    && p + n != COUNT)
+                fail($sformatf("first word got %0d valid decisions, not %0d", p + n, COUNT));
             start += length;
         end
         if (closed_word.size() != WORDS)
@@ -353,8 +356,8 @@ module tb_dt_calibration;
         $display("cal_cycles = %.3f", (done_time - release_time) / PERIOD);
         $display("cal_time_us = %.4f", (done_time - release_time) / 1000.0);
         $display("edges_to_done = %0d", edges_to_done);
-        if (edges_to_done != 4 + WORDS * COUNT)
-            fail($sformatf("done after %0d rising edges, not %0d", edges_to_done, 4 + WORDS * COUNT));
+        if (edges_to_done != 5 + WORDS * COUNT)
+            fail($sformatf("done after %0d rising edges, not %0d", edges_to_done, 5 + WORDS * COUNT));
 
         // Outputs hold after done while the comparator keeps deciding
         begin

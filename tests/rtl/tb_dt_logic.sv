@@ -25,9 +25,11 @@ module logic_channel #(
     localparam int WORDS = 70;
     localparam logic [7:0] FIRST_WORD = 8'b0000_1111;
 
-    // two synchroniser stages and two discarded samples
+    // two synchroniser stages and two discarded samples, and the last word's |D| is compared
+    // one edge after its last sample
     localparam int SETTLE = 4;
-    localparam int CYCLE_LIMIT = SETTLE + WORDS * COUNT + 40;
+    localparam int EDGES = SETTLE + WORDS * COUNT + 1;
+    localparam int CYCLE_LIMIT = EDGES + 40;
     localparam int TAIL = 100;
 
     logic       rst_n;
@@ -141,8 +143,9 @@ module logic_channel #(
             fail($sformatf("a changed to %b while the clock is high", a));
 
     // Every flop holds once done is up, because the gate stops the clock
-    always @(dut.reset_sync or dut.state or dut.word or dut.sample_count or dut.count_p
-             or dut.count_n or dut.best_word or dut.best_magnitude or a or cal or done or resolved)
+    always @(dut.reset_sync or dut.state or dut.word or dut.next_word or dut.sample_count
+             or dut.difference or dut.decided or dut.closing or dut.best_word or dut.best_magnitude
+             or a or cal or done or resolved)
         if (done_seen && $realtime > done_time)
             fail($sformatf("state moved after done: state=%0d word=%b sample=%0d a=%b done=%b",
                            dut.state, dut.word, dut.sample_count, a, done));
@@ -186,8 +189,8 @@ module logic_channel #(
                            resolved, best_magnitude, COUNT));
         if (cal !== 1'b0)
             fail("cal still high after done");
-        if (edges != SETTLE + WORDS * COUNT)
-            fail($sformatf("done after %0d rising edges, not %0d", edges, SETTLE + WORDS * COUNT));
+        if (edges != EDGES)
+            fail($sformatf("done after %0d rising edges, not %0d", edges, EDGES));
         if (done_time - last_edge != PERIOD / 2.0)
             fail($sformatf("done %.3f ns after the last rising edge", done_time - last_edge));
     endtask
