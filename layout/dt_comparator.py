@@ -15,6 +15,7 @@ INVERTER_N_W, INVERTER_P_W = 0.5, 1.0
 TAIL_W, TAIL_FINGERS = 8.0, 4
 PRECHARGE_W = 1.0
 L_MIN = 0.13
+RESISTOR_W, RESISTOR_L = 0.5, 3.5
 
 # unit placement, top row then bottom row, left to right. Units 0 to 3 take inp in the reset word
 # 00001111, and each unit's image through the array centre is on the same side, so the word and its
@@ -134,6 +135,7 @@ inverter_n = Device("nmos", INVERTER_N_W, L_MIN, 1)
 inverter_p = Device("pmos", INVERTER_P_W, L_MIN, 1)
 tail = Device("nmos", TAIL_W, L_MIN, TAIL_FINGERS)
 precharge = Device("pmos", 2 * PRECHARGE_W, L_MIN, 2)
+resistor = layout.create_cell("rppd", "SG13_dev", {"w": um(RESISTOR_W), "l": um(RESISTOR_L)})
 
 # unit column, in the top row's orientation: y = 0 is the array's centre line
 stack_width = drain_switch.active.width()
@@ -160,7 +162,7 @@ g_via_n = y_gate_n + 2.3
 g_via_p = y_gate_p + 0.9
 
 # Metal2 tracks and their nets in the left half. The right half is its mirror image with dip and din,
-# inp and inn, and a and ab exchanged, so both nets of each pair see the same neighbours. Each pair of
+# inpr and innr, and a and ab exchanged, so both nets of each pair see the same neighbours. Each pair of
 # tracks crosses over at the centre.
 tracks = {
     "tail": y_unit + 0.22,
@@ -168,9 +170,8 @@ tracks = {
     "gate_n_low": y_gate_n + 0.3, "gate_n_high": y_gate_n + 1.3,
     "gate_p_low": y_a_input + 0.9, "gate_p_high": gate_p_top - 0.3,
 }
-track_nets = {"tail": "tail", "switch_low": "dip", "switch_high": "din", "gate_n_low": "inp",
-              "gate_n_high": "inn", "gate_p_low": "inn", "gate_p_high": "inp"}
-exchange = {"dip": "din", "din": "dip", "inp": "inn", "inn": "inp", "tail": "tail"}
+track_nets = {"tail": "tail", "switch_low": "dip", "switch_high": "din", "gate_n_low": "inpr",
+              "gate_n_high": "innr", "gate_p_low": "innr", "gate_p_high": "inpr"}
 
 if (DRAIN_SWITCH_W < 0.6 or g_via_n + 0.41 > gate_n_top or tracks["gate_p_high"] - tracks["gate_p_low"] < 0.41
         or INVERTER_N_W > GATE_SWITCH_N_W - 2.0):
@@ -184,12 +185,24 @@ cell_left = x_unit - 0.11
 cell_right = x_inverter + inverter_pitch + inverter_n.active.width() + 0.11
 cell_width = cell_right - cell_left
 
-# Trunks beside the array, inner to outer, each with its mirror image on the other side. The vdd
-# trunk lies between inp and clkc to keep the clock edge off the inputs.
+# Trunks beside the array, inner to outer, each with its mirror image on the other side. The inp
+# column holds the input resistor and the port, and the vdd trunk lies between it and clkc to keep
+# the clock edge off the inputs.
 dummy_right = x_unit + unit.strips[-1].right + 0.34
 array_half = 2 * cell_width - cell_left + dummy_right
-trunk_names = ("dip", "tail", "inp", "vdd", "clkc", "vss")
+trunk_names = ("dip", "tail", "inpr", "inp", "vdd", "clkc", "vss")
 trunk = {name: array_half + 0.6 + 0.5 * index for index, name in enumerate(trunk_names)}
+
+# The input resistor's upper head lies on the line of the inpr track of the top row's NMOS gate
+# switches, and its lower head carries the port, just above the centre tie.
+heads = sorted((item.shape().dbbox().transformed(item.dtrans())
+                for item in resistor.begin_shapes_rec(layer["metal1"])), key=lambda head: head.bottom)
+head_x = heads[0].center().x
+y_resistor = tracks["gate_n_low"] - heads[-1].center().y
+y_port = y_resistor + heads[0].center().y
+tie_half = trunk["inp"] + 0.5
+if y_resistor + resistor.dbbox().bottom < 0.6:
+    raise SystemExit("the input resistor is too long for the space below the gate switch tracks; move it")
 
 # tail below the bottom row, precharge above the top row
 y_tail_top = -well_top - 0.41
@@ -237,7 +250,7 @@ def unit_column(name, dummy=False, exchanged=False):
     via1(cell, switch.strip_x(2), tracks["switch_high"])
     box(cell, "metal1", middle - 0.08, unit_top, middle + 0.08, y_switch)
 
-    # gate switches: inp | at | g | ab | inn below, inn | at | g | ab | inp in the well
+    # gate switches: inpr | at | g | ab | innr below, innr | at | g | ab | inpr in the well
     gate_n = gate_switch_n.place(cell, 0, y_gate_n)
     gate_p = gate_switch_p.place(cell, 0, y_gate_p)
     via1(cell, gate_n.strip_x(0), tracks["gate_n_low"])
@@ -331,8 +344,8 @@ def row(name, dummy, hop_high=False):
     box(cell, "metal2", -end, tracks["tail"] - 0.1, end, tracks["tail"] + 0.1)
     for side in (-1, 1):
         via2(cell, side * trunk["tail"], tracks["tail"])
-    for low, high, outer in (("switch_low", "switch_high", "dip"), ("gate_n_low", "gate_n_high", "inp"),
-                             ("gate_p_low", "gate_p_high", "inp")):
+    for low, high, outer in (("switch_low", "switch_high", "dip"), ("gate_n_low", "gate_n_high", "inpr"),
+                             ("gate_p_low", "gate_p_high", "inpr")):
         hop, other = (high, low) if hop_high else (low, high)
         crossover(cell, tracks[hop], tracks[other], trunk[outer] + 0.15)
         for slot in (low, high):
@@ -359,13 +372,23 @@ lower_row, _ = row("dt_comparator_bottom", dummy_cell, hop_high=True)
 top.insert(pya.DCellInstArray(upper_row.cell_index(), pya.DTrans()))
 top.insert(pya.DCellInstArray(lower_row.cell_index(), pya.DTrans(pya.DTrans.M0, 0, 0)))
 
-# centre substrate tie, shared by both rows
-box(top, "activ", -array_half, -0.2, array_half, 0.2)
-box(top, "psd", -array_half - 0.03, -0.23, array_half + 0.03, 0.23)
-tie_contacts(top, -array_half, array_half, 0)
+# centre substrate tie, shared by both rows and reaching under the input resistors
+box(top, "activ", -tie_half, -0.2, tie_half, 0.2)
+box(top, "psd", -tie_half - 0.03, -0.23, tie_half + 0.03, 0.23)
+tie_contacts(top, -tie_half, tie_half, 0)
 box(top, "metal1", -trunk["vss"] - 0.2, -RAIL / 2, trunk["vss"] + 0.2, RAIL / 2)
 for side in (-1, 1):
     via_stack(top, side * trunk["vss"], 0)
+
+# Input resistors, mirror images. The port's Metal3 pad reaches down, away from the resistor body,
+# to make up the minimum area.
+for side, flip in ((-1, pya.DTrans.R0), (1, pya.DTrans.M90)):
+    x = side * trunk["inp"]
+    top.insert(pya.DCellInstArray(resistor.cell_index(), pya.DTrans(flip, x + side * head_x, y_resistor)))
+    via1(top, x, tracks["gate_n_low"], vertical=False)
+    box(top, "metal2", side * trunk["inpr"], tracks["gate_n_low"] - 0.1, x + side * 0.15, tracks["gate_n_low"] + 0.1)
+    via_stack(top, x, y_port, vertical=False)
+    box(top, "metal3", x - 0.1, y_port - 0.6, x + 0.1, y_port + 0.15)
 
 # tail: drains to the tail bus, sources down to the bottom tie, gates to clkc
 device = tail.place(top, -tail.active.width() / 2, y_tail)
@@ -409,7 +432,7 @@ for side, strip in ((-1, device.strips[0]), (1, device.strips[-1])):
 box(top, "nwell", -1.5, well_top - 0.1, 1.5, precharge_top + 0.31)
 
 # trunks on Metal3, mirrored left and right
-spans = {"dip": (-tracks["switch_low"], dip_top), "inp": (-tracks["gate_p_high"], tracks["gate_p_high"]),
+spans = {"dip": (-tracks["switch_low"], dip_top), "inpr": (-tracks["gate_p_high"], tracks["gate_p_high"]),
          "tail": (tail_bottom, tracks["tail"]), "clkc": (clock_bottom, clock_top),
          "vdd": (-y_tie_n, y_tie_n), "vss": (y_tie_bottom, 0)}
 for name, (low, high) in spans.items():
@@ -432,10 +455,10 @@ for x, upper, lower in zip(columns, TOP_ROW, BOTTOM_ROW):
     label(f"a{lower}", x, -edge + 0.15)
 label("dip", -trunk["dip"], dip_top)
 label("din", trunk["dip"], dip_top)
-label("inp", -trunk["inp"], 0)
-label("inn", trunk["inp"], 0)
+label("inp", -trunk["inp"], y_port)
+label("inn", trunk["inp"], y_port)
 label("clkc", -trunk["clkc"], clock_top)
-label("vdd", -trunk["vdd"], 4.0)
+label("vdd", -trunk["vdd"], -4.0)
 label("vss", -trunk["vss"], 0)
 
 layout.write(output)
