@@ -30,7 +30,7 @@ def setup(tmp_path_factory):
         patch.setenv("SPICE_USERINIT_DIR", str(folder))
         header = folder / "header.spice"
         header.write_text("\n".join([
-            f".lib {KIT}/models/cornerMOSlv.lib mos_tt",
+            f".lib {KIT}/models/cornerMOSlv.lib mos_tt", f".lib {KIT}/models/cornerRES.lib res_typ",
             f".temp {TEMPERATURE}", f".param vdd={VDD} vref=0.6", ""]))
         netlist = folder / "cells.spice"
         netlist.write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text()
@@ -53,16 +53,16 @@ def gate_band_power(folder, integration_time):
 
 def test_series_resistor_adds_its_thermal_noise_as_the_gates_see_it(setup):
     folder, header, netlist, integration_time, level = setup
-    # 200 Ohm, far below the gate switches' own resistance, so the response hardly moves with it
+    # 200 Ohm, far below the input resistors and gate switches, so the response hardly moves with it
     resistance = 200.0
     # the same resistor without its noise loads the input alike, so the difference is its noise alone
     plain = noise.fixture_noise(folder, header, netlist, level, integration_time, resistance, series_noisy=False)
     loaded = noise.fixture_noise(folder, header, netlist, level, integration_time, resistance)
     expected = measure.thermal_noise_density(resistance, TEMPERATURE) ** 2 * gate_band_power(folder, integration_time)
     assert loaded ** 2 - plain ** 2 == pytest.approx(expected, rel=0.05)
-    # and within the band the gates follow the input closely, so this is near 4kTR over the band
-    assert expected == pytest.approx(
-        measure.thermal_noise_density(resistance, TEMPERATURE) ** 2 / (2 * integration_time), rel=0.4)
+    # the input resistors' pole with the gates lies inside the band, so the gates see part of 4kTR over it
+    unfiltered = measure.thermal_noise_density(resistance, TEMPERATURE) ** 2 / (2 * integration_time)
+    assert 0.1 * unfiltered < expected < unfiltered
 
 
 def test_noise_beyond_the_input_pole_is_filtered(setup):
