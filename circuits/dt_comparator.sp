@@ -1,8 +1,8 @@
 * DAPPLE-TRIP reconfigurable double-tail first stage
 .subckt dt_comparator inp inn clkc a0 a1 a2 a3 a4 a5 a6 a7 dip din vdd vss
 * input resistors: their thermal noise on the unit gates dithers the calibration counts
-xrinp inp inpr vss rppd w=0.5u l=3.5u      ; 1.9 kOhm, with the gate node about kT/C of noise
-xrinn inn innr vss rppd w=0.5u l=3.5u
+xrinp inp inpr vss rppd w=0.5u l=3.0u      ; 1.6 kOhm: near kT/C of the gate node, settled 2 ns after a word change
+xrinn inn innr vss rppd w=0.5u l=3.0u
 
 * tail and precharge
 xtail tail clkc vss vss sg13_lv_nmos w=8u l=0.13u   ; a switch, the units set the current

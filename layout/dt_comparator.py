@@ -15,7 +15,7 @@ INVERTER_N_W, INVERTER_P_W = 0.5, 1.0
 TAIL_W, TAIL_FINGERS = 8.0, 4
 PRECHARGE_W = 1.0
 L_MIN = 0.13
-RESISTOR_W, RESISTOR_L = 0.5, 3.5
+RESISTOR_W, RESISTOR_L = 0.5, 3.0
 
 # unit placement, top row then bottom row, left to right. Units 0 to 3 take inp in the reset word
 # 00001111, and each unit's image through the array centre is on the same side, so the word and its

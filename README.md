@@ -63,8 +63,8 @@ while cal is high (failure note "Word changes pumped a differential into the inp
 ## Using it
 
 The project needs `signoff`, the sign-off tool installed on this machine, besides ngspice 45 with
-d_cosim, Icarus Verilog, Yosys, KLayout with its Python module, Magic, Netgen and the IHP SG13G2 kit
-under `PDK_ROOT`. `signoff run` prints one of
+d_cosim, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, KLayout with its
+Python module, Magic, Netgen and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run` prints one of
 SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR as its last line, and only SIGNOFF PASS is signed off.
 
 On a fresh machine, these two commands do all the set-up they need:
@@ -78,4 +78,6 @@ make test    # the project's own tests
 runs `signoff run signoff/dt_comparator.toml` for the drawn core (DRC, LVS, extraction and its integration
 row). `make layout` writes the core's GDS to `build/layout/`, `make kit-rules` measures the latch-up tie
 distance and the wide-line spacing on it, and `make crossings` runs the short benches with the passives and
-the transistors at opposite ends of their ranges.
+the transistors at opposite ends of their ranges. `make flow` takes the calibration logic through the kit's
+OpenROAD flow to a routed block in `build/flow/` and prints its slack, and `make plots` redraws the
+datasheet's plots from the last sign-off run's folders.
