@@ -63,17 +63,14 @@ def table(specs, values):
         "   * - Row",
         "     - Limit",
         *[f"     - {corner}" for corner in CORNERS],
-        "     - Netlist",
     ]
     for row in specs:
         found = [entry for entry in values if entry["row"] == row["name"]]
         cells = {corner: [] for corner in CORNERS}
         crossings = set()
-        kinds = set()
         for entry in found:
             corner, crossing = place(entry["where"])
             cells[corner].append(number(entry["value"]))
-            kinds.add(entry["netlist"])
             if crossing:
                 crossings.add(crossing)
         about = row.get("about", row["name"])
@@ -82,9 +79,10 @@ def table(specs, values):
         if row.get("stretch") and "stretch" not in about:
             about += ", stretch"
         lines += [f"   * - {about}", f"     - {limit(row)}"]
+        if not found:
+            raise TableError(f"the run has no figure for row {row['name']}")
         for corner in CORNERS:
             lines.append(f"     - {', '.join(cells[corner]) if cells[corner] else ''}")
-        lines.append(f"     - {', '.join(sorted(kinds)) if kinds else 'no figure'}")
     return lines
 
 
@@ -110,9 +108,9 @@ def main():
         "~" * len(title),
         "",
         f"Every row of the sign-off configuration, from the {arguments.run}. A cell lists the figure of each",
-        "mismatch sample at that corner, and an empty cell is a corner that the row does not run. The last column",
-        "says what was simulated: the schematic, the extracted layout of the drawn comparator with the other",
-        "blocks as schematics, or the model.",
+        "mismatch sample at that corner, and an empty cell is a corner that the row does not run. Each row says",
+        "what was simulated: the model, the extracted comparator with the other blocks as schematics",
+        "(transistors), or a block's schematic.",
         "",
         *table(specs, values),
         "",

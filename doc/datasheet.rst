@@ -6,16 +6,28 @@ its trip point, on IHP SG13G2. A divider takes 2/3 of the rail to the comparator
 reference goes to inn, and a decision is taken on every rising edge of the 250 MHz clock. After reset the
 channel calibrates its own offset once: the eight unit input devices are assigned four to a side in each
 of the 70 possible ways, the comparator's decisions are counted for each assignment with both inputs on
-the reference, and the first assignment with the most balanced count is kept.
+the reference, and the first assignment with the most balanced count is kept. There is no preamplifier
+and no offset DAC. The comparator's own noise dithers the counts, and two resistors at its inputs add
+to that noise on purpose.
 
-The comparator core (dt_comparator, the eight units with their switches, the tail and the precharge) is
-drawn by ``layout/dt_comparator.py``, passes the kit's DRC and LVS, and every bench simulates its extracted
-netlist, capacitance only. The divider, input select, latch stage and clock buffer are schematics with
-estimated wire loads. Unless a row says otherwise, a figure is from the clean-clone CI run of ``.ci/run`` on
-commit be30256, which ran ``signoff run signoff/dapple_trip.toml`` at the four corners of the specification,
-with two mismatch seeds where a row draws mismatch. In that run the trip ramp started 600 ns after the rail
-was set, and the deck now waits 750 ns (see "Trip bench"). The real-number model is not built yet, so there is
-no residual-sigma figure from it. The equation Monte Carlo below stands in as the coverage estimate.
+The comparator core (dt_comparator, the input resistors, the eight units with their switches, the tail and
+the precharge) is drawn by ``layout/dt_comparator.py``, passes the kit's DRC and LVS, and every bench
+simulates its extracted netlist, capacitance only. The divider, input select, latch stage and clock buffer
+are schematics with estimated wire loads, and the calibration logic runs as RTL in d_cosim on the trip
+bench. The residual offset comes from the real-number model of the comparator, whose parameters the model
+bench measures on transistors at each corner and seed. Unless a figure names another run, it is from
+the clean-clone CI run of ``.ci/run`` at commit cbf0bf5, which ran ``signoff run signoff/dapple_trip.toml`` at the four corners of the specification, with
+two mismatch seeds where a row draws mismatch.
+
+.. code-block:: text
+
+   vrail ─► dt_divider ─ vdiv ──► dt_input_select ─ inp ─► dt_comparator ─ dip ─► dt_latch ─ outp ─► sg13g2 buffers ─► dt_calibration
+   vref  ─►  three equal   ─ vcalp ─►  cal=0  inp=vdiv    ─ inn ─► rppd inputs,  ─ din ─►  latch stage  ─ outn ─►                    │ a[7:0] cal done resolved
+             RC sources    ─ vrefn ─►  cal=1  inp=vcalp,        ▲   8 unit NMOS,     ▲       and SR latch                            │
+                                       inn=vrefn, inp=inn      │   gate and drain   │                                                │
+                                                               │   switches         │                                                │
+   clk ───► dt_clock_buffer ─ clkc (first stage) ──────────────┘                    │       sg13g2_lgcp_1 (enable = !done) ─ gclk ─────┘
+                            └ clkl (latch stage) ───────────────────────────────────┘
 
 Pins
 ----
@@ -58,175 +70,268 @@ Operating conditions are -40 C to 125 C at 1.08 V to 1.32 V. The corners are typ
 slow (ss, 1.08 V, 125 C), slow_cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C), with the kit's
 worst-case passive corners at slow and best-case at fast.
 
-Characteristics
----------------
+Using the IP
+------------
 
-.. list-table::
-   :header-rows: 1
+Hold rst_n low while the supply and the clock come up, for at least four clock cycles. The calibration
+logic releases its reset on a rising clock edge, discards the first two decisions, and then runs through
+the 70 words. While cal is high the input select shorts inp to inn on the reference, so outp and outn say
+nothing about the rail. They are valid from the first rising edge after done rises. Calibration takes
+285 cycles at COUNT = 4 and 17.94 us at COUNT = 64 (250 MHz), the product's setting.
+After done the clock gate stops the logic's clock, so the word holds without edges and the logic only leaks.
 
-   * - Parameter
-     - Limit
-     - typ
-     - slow
-     - slow_cold
-     - fast
-   * - Rail trip-point error after calibration, seeds 1 and 2 (mV)
-     - within 4.5 (typ), 6
-     - +0.09, +0.21
-     - +0.11, +0.79
-     - -0.60, +0.64
-     - +0.19, +0.70
-   * - Delay, clock edge to SR latch output at 1 mV (ps), core extracted
-     - 1000
-     - 558
-     - 860
-     - 875
-     - 384
-   * - Input-referred noise, .noise estimate (mV rms), core extracted
-     - 1.2
-     - 0.19
-     - 0.28
-     - 0.45
-     - 0.14
-   * - Power at 250 MHz after calibration, seeds 1 and 2 (uW)
-     - 300
-     - 225.5, 225.4
-     - 172.3, 172.4
-     - 187.5, 186.2
-     - 294.8, 294.0
-   * - Latch-stage offset sigma referred to the input, 8 copies a seed (mV), core extracted
-     - 1.5 (own row, open)
-     - 2.74, 1.93
-     -
-     -
-     - 2.44, 1.72
-   * - Unit offset sigma, 200 units with their drain switches (mV), core extracted
-     - reported
-     - 4.19, 3.86
-     -
-     -
-     -
-   * - Integration time at 1 mV, first stage alone (ps), extracted
-     - 250 at slow_cold
-     -
-     -
-     - 185
-     -
-   * - Bench noise source on one held word, share of outp at the 50 % point and one sigma up
-     - 0.39 to 0.61, 0.76 to 0.92
-     - 0.594, 0.879
-     -
-     -
-     -
-   * - Divider lag behind a 10 mV/us ramp, at the rail (mV)
-     - within 0.3
-     - 0.024
-     - 0.012
-     - 0.009
-     - 0.033
-   * - Spread of the vdiv, vcalp and vrefn time constants (%)
-     - 5
-     - 4.3
-     - 4.4
-     - 4.5
-     - 4.2
-   * - Divider rail current (uA)
-     - 10
-     - 8.76
-     - 7.80
-     - 8.04
-     - 9.82
-   * - Input select path resistance, 0.55 V to 0.65 V (kOhm)
-     - 2
-     - 0.28
-     - 0.44
-     - 1.45
-     - 0.16
-   * - Word-change residue on the unit gates at the next edge (mV), core extracted
-     - 0.1 at slow_cold
-     -
-     -
-     - 0.039
-     -
+Calibrate at the temperature where the comparator will work. The chosen word cancels the offset at the
+temperature of the calibration, and the offset of that word drifts with temperature as reported under
+"Offset drift" below. A system that starts cold and runs hot can pulse rst_n again once it is warm; the
+calibration then takes another 17.94 us, with outp and outn invalid while cal is high.
 
-At the crossing of fast devices, 125 C and 1.08 V the extracted delay is 572 ps and the noise estimate
-0.27 mV. The stretch row of 600 ps at slow is missed by about 270 ps. The power at fast is close to the
-300 uW that the specification sets at typical only.
+resolved low after done means that no word got a count within the counters' window, so the search had
+nothing to choose from and kept the first word, 00001111. The comparator then works with its uncalibrated
+offset, several millivolts at the input and 1.5 times that at the rail. This happens when the latch
+stage's offset lies beyond the span of the words' offsets, so calibrating again gives the same result; the
+system should widen its regulation band by the uncalibrated offset or flag the part. A run that ends with
+resolved high has its residual offset within the figures of the electrical table.
 
-The agree and paths benches timed out in that run under the full CI load, so the model agreement, the drift
-of the calibrated word and the difference between normal and calibration mode have no figure on the
-extracted core from it. On the schematic of the front end with the first core, the paths bench gave
--0.03 mV (typ), -0.15 mV (slow), -0.14 mV (slow_cold) and +0.14 mV (fast) at the rail, the worst of the
-rising and falling staircases. These were run by ``benches/agree.py`` outside the sign-off on the front
-end's working copy, and are quoted from the failure note on the normal-mode offset.
-In the later CI run on commit 99bba03 the paths bench at fast, on the extracted core with the re-sized
-comparator, read +0.32 mV rising and +0.26 mV falling, over the 0.3 mV line, and the other corners ran past
-the bench's time-out. That row is open.
+Electrical characteristics
+--------------------------
 
-.. image:: plots/trip_typ.png
+.. include:: electrical.rst
 
-The upper plot shows the counts of each word during calibration at typical, seed 1, and the lower one the
-rail ramp up to the first high outp, from the CI run named above. ``benches/plots.py`` writes it from that
-run's folders.
+The stretch row of 600 ps at slow is missed, and the power at fast is close to the 300 uW that the
+specification sets at typical only. Open rows are listed in ``signoff/pending`` with their reasons, and
+the failure notes in ``doc/failures/`` say what was tried.
 
-Unit count and step
--------------------
+Offset and calibration
+----------------------
 
 A word's offset is V(s) = (1/4) Σ s_i δ_i + V_L + n, with s_i = +1 for a unit on the inp side. Because every
-word has four units a side, only the centred δ_i can be seen. We keep eight units, which give 70 words, so
-that a search at COUNT = 4 fits in 300 cycles (ten units would need 252 words). The unit is 4 um by 0.25 um,
-1 um² for a sigma near 4 mV, and the unit Monte Carlo measures 4.19 and 3.86 mV at typ.
+word has four units a side, only the centred δ_i can be seen. The model bench measures each term at the
+corner and seed under test and then runs 200 instances of ``model/dt_comparator_model.sv`` with
+``rtl/dt_calibration.sv`` at COUNT = 64 in Icarus:
 
-``benches/coverage.py`` runs the search of ``rtl/dt_calibration.sv`` on the offset equation over 20 000
-instances. With the measured figures it gives:
+- sigma_unit from 200 units, each with its drain switch, at the integration operating point (a DC run of
+  25 extracted cores);
+- sigma_L and the mean V_L from eight core copies in one deck, each the mean of word 00001111's and its
+  complement's 50 % points, read by a staircase of 4 mV and then 0.8 mV steps;
+- sigma_n from the noise fixture, a .noise estimate of the first stage held at mid-integration and integrated
+  up to 1/(2 T_int);
+- t0, τ and V_sat of the delay law t0 + τ ln(V_sat/|V|) from the delay at 0.1 mV to 100 mV of overdrive.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - sigma_unit, sigma_L, sigma_n (mV)
-     - COUNT 64: residual sigma, 99.7 %, unresolved
-     - COUNT 4: residual sigma, 99.7 %, unresolved
-   * - typ
-     - 4.03, 2.37, 0.19
-     - 1.09 mV, 8.75 mV, 3.9 %
-     - 1.58 mV, 9.44 mV, 10.5 %
-   * - slow
-     - 4.03, 2.37, 0.28
-     - 0.94 mV, 8.29 mV, 2.6 %
-     - 1.28 mV, 9.09 mV, 5.8 %
-   * - slow_cold
-     - 4.03, 2.37, 0.45
-     - 0.80 mV, 7.89 mV, 1.6 %
-     - 1.06 mV, 8.44 mV, 3.1 %
-   * - fast
-     - 4.03, 2.11, 0.14
-     - 0.96 mV, 7.95 mV, 4.0 %
-     - 1.61 mV, 9.01 mV, 14.4 %
+   * - Corner, seed
+     - sigma_unit (mV)
+     - sigma_L (mV)
+     - mean V_L (mV)
+     - sigma_n (mV)
+     - t0 (ps)
+     - τ (ps)
+     - V_sat (mV)
+     - before (mV)
+     - residual (mV)
+     - unresolved
+   * - typ, 1
+     - 3.54
+     - 1.21
+     - -0.20
+     - 0.239
+     - 388
+     - 50.9
+     - 31.2
+     - 3.06
+     - 0.48
+     - 1
+   * - typ, 2
+     - 3.84
+     - 2.71
+     - +0.45
+     - 0.241
+     - 382
+     - 48.5
+     - 31.1
+     - 4.30
+     - 1.65
+     - 12
+   * - slow, 1
+     - 3.57
+     - 1.51
+     - +0.00
+     - 0.289
+     - 573
+     - 85.8
+     - 31.0
+     - 3.27
+     - 0.37
+     - 2
+   * - slow, 2
+     - 3.88
+     - 3.50
+     - +0.55
+     - 0.306
+     - 561
+     - 81.0
+     - 31.6
+     - 4.97
+     - 2.55
+     - 23
+   * - slow_cold, 1
+     - 3.53
+     - 0.72
+     - -0.35
+     - 0.291
+     - 562
+     - 126.4
+     - 12.8
+     - 2.82
+     - 0.09
+     - 0
+   * - slow_cold, 2
+     - 3.82
+     - 2.17
+     - +1.05
+     - 0.285
+     - 552
+     - 124.3
+     - 11.9
+     - 3.88
+     - 1.08
+     - 8
+   * - fast, 1
+     - 3.53
+     - 1.15
+     - -0.20
+     - 0.202
+     - 283
+     - 29.5
+     - 38.3
+     - 3.03
+     - 0.48
+     - 1
+   * - fast, 2
+     - 3.83
+     - 2.37
+     - +0.45
+     - 0.204
+     - 278
+     - 27.9
+     - 40.2
+     - 4.03
+     - 1.50
+     - 13
 
-sigma_unit is the mean of the two typ seeds, sigma_L the rms of the two seeds of the latch-stage probe at typ
-and fast (slow and slow_cold take the typ value, since the probe does not run there), and sigma_n the noise
-estimate of the corner. The residual includes the unresolved instances, which keep the first word. The table
-shows where the design stands. Steps between neighbouring words near zero are about 0.2 mV, below twice the
-noise at every corner, but a latch-stage offset above 2 mV puts the zero crossing of some instances outside
-the words' span, and the low noise at fast and typ leaves words between the counts' windows unresolved.
-The residual near 1 mV at COUNT 64 sits at the specification's bar, and the model bench has to confirm it.
-The two levers are a smaller latch-stage offset (failure note "Latch-stage offset above its budget") and
-more noise at fast (failure note "Noise at the fast corner below the dither it should give").
+The figures are from the model bench's runs in the run named above. The mean V_L is the latch-stage probe's
+50 % point with the sign of an input offset, and the model adds it to every instance. Seed 1 meets the
+specification's 1 mV at every corner and seed 2 misses it at every corner. Seed 2's latch-stage sigma reads
+2.2 to 3.5 mV, against 0.7 to 1.5 mV for seed 1, and the instances that end unresolved set its residual.
+The row stays open (failure note "Residual offset sigma above 1 mV").
+
+.. image:: plots/model_population_typ.png
+
+The plot shows the 200 instances at typical, seed 1, before and after calibration. Instances that end with
+resolved low keep the first word, 00001111, and their offset stays where it was. They set the residual
+sigma: the resolved instances alone sit within a few tenths of a millivolt. An instance ends unresolved when
+its latch-stage offset lies beyond the span of the words' offsets (about ±6 mV at a unit sigma of 4 mV) or
+between two words further apart than the counts' window of about ±2 sigma_n.
+
+Input resistors
+~~~~~~~~~~~~~~~
+
+Each input passes through an rppd of 0.5 um by 3 um (1.6 kOhm at typ) before the gate switches. Its
+thermal noise on the unit gates, a node of about 0.2 pF, is near kT/C and independent from one decision to
+the next, because the node's time constant (about 0.35 ns) is short against the 4 ns period. It raises
+the noise that dithers the counts from 0.14 to 0.21 mV at fast and from 0.18 to 0.24 mV at typ. A larger
+resistor adds little more noise, since the node is near its kT/C, but slows the gates' settling after a
+word change, which must stay within 0.1 mV at the next edge (word_change bench, slow_cold).
+
+The noise fixture refers the first stage's noise to the input through the first stage alone: it
+multiplies ngspice's input-referred spectrum by the unit gates' response to the input. Dividing by the
+whole gain would restore the noise that the resistors' pole filters before the first stage, and overstated
+the estimate by a factor of about two with the resistors (failure note on the residual offset sigma).
+
+Unit count and step
+~~~~~~~~~~~~~~~~~~~
+
+We keep eight units, which give 70 words, so that a search at COUNT = 4 fits in 300 cycles (ten units
+would need 252 words). The unit is 4 um by 0.25 um, 1 um² for a sigma near 4 mV, so the words span about
+±6 mV, twice the uncalibrated sigma of about 3 to 4 mV. Near zero, neighbouring words lie about 0.2 mV
+apart, below twice the noise at every corner. ``benches/coverage.py`` runs the same search on the offset
+equation over 20 000 instances and reproduces the model bench's picture: at a latch-stage sigma of 1.5 mV
+and a noise of 0.25 mV the residual sigma is about 0.4 mV with under 1 % unresolved, and at 2.5 mV it is
+about 1.1 mV with 4 % unresolved. The latch-stage offset is therefore the term that decides the residual
+row.
+
+Model agreement
+~~~~~~~~~~~~~~~
+
+.. image:: plots/agree_typ.png
+
+The agree bench reads the 50 % points of 20 words on the extracted core by coarse-to-fine staircases of
+the differential input, to 0.01 mV steps. It fits the centred δ_i and V_L on 12 of them (two complementary
+pairs among them, rank 8 checked), passes the fitted values to the SystemVerilog model, and compares the
+model's offsets of the other 8 words with the transistors. The worst difference is 0.018 mV and 0.033 mV at
+typical (seeds 1 and 2). The same runs read back a 0.137 mV series offset as 0.140 mV and within 0.007 mV.
+
+Offset drift
+~~~~~~~~~~~~
+
+The word with the smallest offset at 25 C moves by up to 1.16 mV (seed 1: -0.19 mV at 25 C, +0.39 mV at
+-40 C and -1.35 mV at 125 C) and 0.34 mV (seed 2) at the input, typical process and supply (agree bench). A part that calibrates at one temperature and works at the
+other end of the range carries that drift on top of its residual offset.
+
+Delay
+-----
+
+.. image:: plots/delay_overdrive.png
+
+The delay from the clock edge to the SR latch output follows t0 + τ ln(V_sat/|V|) within 16 ps at fast and
+75 ps at slow_cold, where the delay still falls past 30 mV of overdrive. τ is 28 ps at fast and 126 ps at
+slow_cold. At 1 mV the delay is 561 ps at typ, 864 ps at slow, 883 ps at slow_cold and 389 ps at fast
+(extracted core), and 576 ps at fast, 125 C and 1.08 V. The plot shows seed 1 at each corner with the
+fitted law.
 
 Calibration
 -----------
 
 Calibration starts two cycles after the synchronised release of rst_n and takes 2 + 70·COUNT cycles and a
-few more, 285 cycles at COUNT = 4 (1.14 us, the trip bench) and 17.9 us at COUNT = 64 (the product), both
-from the Icarus tests. While cal is high the input select shorts inp to inn and connects them to the
-vcalp and vrefn replicas of the reference. The word changes on the falling clock edge, and a word change
-leaves at most 0.039 mV on any unit gate at the next rising edge at slow_cold (word_change bench, core
-extracted).
+few more: 285 cycles at COUNT = 4 (the trip bench) and 17.94 us at COUNT = 64 (the product), from the logic
+bench. While cal is high the input select shorts inp to inn and connects them to the vcalp and vrefn
+replicas of the reference. The word changes on the falling clock edge, half a cycle before the next
+decision, and a word change leaves at most 0.049 mV on any unit gate at the next rising edge at
+slow_cold (word_change bench).
 
-A word whose COUNT samples held no valid pair (outp and outn equal or unknown every time) is no
-candidate. The plan compares every word's |CNT_P - CNT_N|, so a comparator that never decides would
-show |D| = 0 and report resolved; this logic keeps resolved low then (Icarus test of a silent comparator).
+The logic counts one signed difference D = CNT_P - CNT_N for each word and compares |D| with the best so far
+one edge after the word's last sample. A word whose samples held no valid pair (outp and outn equal or
+unknown every time) is no candidate, so a comparator that never decides leaves resolved low. The
+self-checking logic bench runs the logic around the comparator model at COUNT = 64 and COUNT = 4 with eleven
+model settings, and checks the chosen word against its own count of the decisions, resolved, cal and done,
+and that no register moves after done. Its reset test releases rst_n at several phases with outp and outn
+unknown.
+
+Calibration logic
+~~~~~~~~~~~~~~~~~
+
+``flow/run_flow.py`` takes dt_calibration at COUNT = 64 through the kit's stock OpenROAD flow to detailed
+route and times the routed block with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 %
+derate. The 4 ns clock allows 1 ns for the comparator's decision on outp and outn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+   * - slow
+     - +0.083
+     - +0.281
+   * - fast
+     - +0.607
+     - +0.121
+
+The run of ``flow/run_flow.py`` on commit c0da850 gave these slacks. The run named above printed the same
+worst figures, +0.083 ns setup and +0.121 ns hold, with no detailed-route violation. The block has 66
+flip-flops and 481 cells on a die of about 172 um square. The worst paths are the falling-edge outputs cal
+and a (failure note "Calibration logic misses setup at the slow corner").
 
 Trip-error budget
 -----------------
@@ -241,65 +346,75 @@ Every term is referred to the rail, 1.5 times the comparator input.
      - Measured
    * - Divider ratio, one sigma
      - 0.3 mV
-     - 0.27 to 0.30 mV (divider_mc, two seeds)
+     - 0.24 and 0.27 mV (divider_mc, two seeds)
    * - Ramp lag of the divider
      - 0.3 mV
-     - 0.009 to 0.033 mV (divider bench, over the corners)
+     - 0.008 to 0.032 mV (divider bench, over the corners)
    * - Leakage with the rail at 0 V in calibration
      - 0.1 mV
-     - below 1e-6 mV (switch bench)
+     - below 1e-7 mV (switch bench)
    * - Word-change residue at the next edge
      - 0.3 mV with kickback
-     - 0.06 mV (0.039 mV at the input, slow_cold)
+     - 0.07 mV (0.049 mV at the input, slow_cold)
    * - Normal mode against calibration mode
      - 0.3 mV
-     - 0.15 mV at most on the schematic with the first core (see above)
+     - -0.27 to +0.08 mV (paths bench, both directions, every corner)
    * - Residual after calibration at COUNT 4, 99.7 %
      - 3 sigma of 0.96 mV
-     - 12.7 to 14.2 mV (equation Monte Carlo above, times 1.5)
+     - 7.3 mV at a latch-stage sigma of 1.2 mV, 15.4 mV at 2.7 mV (equation Monte Carlo, times 1.5)
 
-The systematic terms fit their lines. The residual's tail does not: at the measured latch-stage offset, a
-few percent of instances end unresolved at COUNT 4 and keep the first word, so the trip row holds for the
-two seeds of the sign-off (all eight runs resolved, errors within 0.8 mV) but not for a population at three
-sigma. This is the same open item as the latch-stage offset.
+The systematic terms fit their lines. The residual's tail does not: at COUNT = 4 the equation Monte Carlo
+of the search, with sigma_unit 3.7 mV and sigma_n 0.24 mV, leaves 2.2 % of instances unresolved at a
+latch-stage sigma of 1.2 mV and 11 % at 2.7 mV, and an unresolved instance keeps the first word. The trip
+row holds for the two seeds of the sign-off (all eight runs within 1.3 mV, every run resolved), but not for
+a population at three sigma. It is the same open item as the residual offset.
 
 Trip bench
 ----------
 
-The rail is held at 0 V while the channel calibrates, then set to 10 mV below 0.9 V, and after 750 ns (ten
-time constants of the loaded vdiv node at slow, 73 ns) it ramps at 10 mV/us until the first high outp. A run
-whose outp is already high at the ramp's start fails. The bench prints a bound on how far the input
-difference still was from its settled value at the ramp's start (inp_unsettled_mv), 0.002 mV at fast to
-0.17 mV at slow with the 600 ns of the run named above.
+The rail is held at 0 V while the channel calibrates at COUNT = 4, then set to 10 mV below 0.9 V, and after
+750 ns (ten time constants of the loaded vdiv node at slow, 73 ns) it ramps at 10 mV/us until the first high
+outp. A run whose outp is already high at the ramp's start fails. A bench noise source of the noise fixture's
+sigma sits between the input select and the comparator while cal is high and is exactly zero after.
+
+.. image:: plots/trip_typ.png
+
+The upper plot shows the counts of each word during calibration at typical, seed 1, and the lower one the
+rail ramp up to the first high outp.
 
 Power
 -----
 
-At typical the channel draws 225.4 uW to 225.5 uW at 250 MHz after calibration, with the logic's clock
-stopped by the clock gate. This includes the divider's 8.8 uW from the rail. The core takes most of it,
-because its wider switches and latch stage were bought with power against the offset and the delay. The
-logic's own leakage is not in the figure, because the logic runs in d_cosim.
+At typical the channel draws 231.3 and 228.8 uW at 250 MHz after calibration (seeds 1 and 2), with the
+logic's clock stopped by the clock gate. This includes the divider's 8.8 uW from the rail. The core takes
+most of it, because its wider switches and latch stage were bought with power against the offset and the
+delay. The logic's own leakage is not in the figure, because the logic runs in d_cosim.
 
 Layout
 ------
 
 .. image:: plots/dt_comparator_layout.png
 
-The core is 25.76 um by 41.02 um. The units sit in two rows of four, u0 u4 u1 u5 above and u6 u2 u7 u3
+The core is 26.76 um by 41.02 um. The units sit in two rows of four, u0 u4 u1 u5 above and u6 u2 u7 u3
 below, so that each unit's image through the centre lies on the same side and the reset word 00001111 and
-its complement share a centroid. Each row's right half mirrors its left half with dip and din, inp and inn
+its complement share a centroid. Each row's right half mirrors its left half with dip and din, inpr and innr
 and the switch phases exchanged, and the Metal2 tracks of dip and din cross at the centre, with the two rows
-hopping opposite nets. Dummy units close each row, the tail sits below and the precharge above. The
-extracted wiring is 12.5 fF on each of dip and din and 32.6 fF on each of inp and inn. DRC finds no error and
-LVS matches 91 devices (``signoff run signoff/dt_comparator.toml``, SIGNOFF PASS in the run named above).
-``layout/kit_rules.py`` measures the latch-up tie distance (worst 9.5 um against 20 um) and the wide-line
-spacing (0.26 um on Metal1 against 0.22 um).
+hopping opposite nets. Dummy units close each row, the tail sits below and the precharge above. The two
+input resistors stand in their own columns beside the inpr and innr trunks, mirror images of each other,
+with the vdd trunk between them and the clock. The extracted wiring is 12.5 fF on each of dip and din and
+30.0 fF on each of inpr and innr. DRC finds no error and LVS matches 93 devices (``signoff run
+signoff/dt_comparator.toml``, SIGNOFF PASS in the run named above). ``layout/kit_rules.py`` measures the
+latch-up tie distance (worst 9.5 um against 20 um) and the wide-line spacing (0.26 um on Metal1 against
+0.22 um).
 
 Run time
 --------
 
-Core-seconds of each bench in the CI run named above, which shared 8 cores. The run took 3367 s in all,
-against an aim of 30 minutes, and its longest trip run 1744 s against a line of 12 minutes for one run.
+Wall time of each bench's runs in the run named above, which shared 8 cores, from ``benches/wall_times.py``
+as CI prints it. A run's wall time counts the time it waited for a core. The whole of ``.ci/run`` took
+1962 s against an aim of 30 minutes: the project's tests, the channel's sign-off (spec 27 minutes, the
+three planted faults 244 s) and the drawn block's own run. The longest single run, agree at 864 s, was over
+the 12-minute line, and the agree bench now reads each pass in one wave of three runs.
 
 .. list-table::
    :header-rows: 1
@@ -310,33 +425,33 @@ against an aim of 30 minutes, and its longest trip run 1744 s against a line of 
      - Total (s)
    * - trip
      - 8
-     - 1744
-     - 12183
-   * - latch_offset
-     - 4
-     - 800
-     - 3012
-   * - paths (timed out)
+     - 534
+     - 3939
+   * - paths (three workers a run)
      - 5
-     - 420
-     - 1947
-   * - agree (timed out)
+     - 631
+     - 3022
+   * - model
+     - 9
+     - 323
+     - 2575
+   * - agree (two workers a run)
      - 2
-     - 649
-     - 1287
+     - 864
+     - 1716
    * - dither
      - 1
-     - 1078
-     - 1078
-   * - agree_planted
-     - 2
-     - 438
-     - 868
-   * - unit_mc
-     - 2
-     - 156
-     - 300
-   * - divider, divider_mc, delay, noise, switch
-     - 20
-     - 55
-     - 370
+     - 336
+     - 336
+   * - word_change
+     - 1
+     - 266
+     - 266
+   * - flow
+     - 1
+     - 150
+     - 150
+   * - divider, divider_mc, delay, noise, switch, logic
+     - 21
+     - 17
+     - 153

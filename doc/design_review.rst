@@ -6,7 +6,8 @@ specification and the plan. Findings R1 to R12 come from that review. S1 and S2
 come from a second reading of the plan. W1 and W2 were found while the first
 channel was simulated and are kept here because they change the architecture.
 C1 to C6 come from the review of the first channel, which read its netlists,
-benches and pending list and the logs of one clean-clone CI run.
+benches and pending list and the logs of one clean-clone CI run. M1 to M4 were
+found when the model bench, the logic bench and the flow first ran.
 A case marked open is listed in ``signoff/pending``.
 
 .. list-table::
@@ -107,7 +108,7 @@ A case marked open is listed in ``signoff/pending``.
      - Calibration and normal mode saw offsets 0.86 to 1.43 mV apart at the rail, partly from a bench that settled one cycle after a word change.
      - serious
      - The paths bench settles ten source time constants in every run and reads normal mode rising and falling. The compensated divider carries 2.6 pF on every source node, the always-on vrefn path is driven by copies of the cal inverters, and 0.4 pF between the pins filters the differential kick. The latch inputs are neutralised and the gate-switch channel charge balanced.
-     - Rows ``path_difference`` at every corner and ``path_difference_fast_hot`` at the crossing, both directions. Open: +0.32 mV at fast on the extracted core with the re-sized comparator (CI run at 99bba03).
+     - Rows ``path_difference`` at every corner and ``path_difference_fast_hot`` at the crossing, both directions. They read +0.32 mV at fast with the re-sized core (CI run at 99bba03) and are met with the input resistors of M1 (datasheet, electrical table).
    * - C3
      - The trip bench read the rail while inp still lagged its settled value by several mV.
      - serious
@@ -117,7 +118,7 @@ A case marked open is listed in ``signoff/pending``.
      - At the fast corner's low noise the counts resolve only words close to zero, and the three-sigma budget hid the residual's tail.
      - serious
      - The coverage table is redone from the measured unit, latch-stage and noise sigmas, and the trip budget takes the residual's percentile from it (datasheet, section "Unit count and step"). The fast corner's noise fell to 0.14 mV with the re-sized core and is not raised.
-     - Open: the fast corner's noise (failure note "Noise at the fast corner below the dither it should give") and the model bench's unresolved count. Row ``trip_error`` at fast, two seeds, met.
+     - The model bench (rows ``residual_offset_sigma`` and ``model_unresolved`` at every corner and seed) and ``trip_error`` at fast with two seeds, met. Open: the residual and unresolved rows at seed 2 (see M1), and the fast corner's noise, 0.21 mV with the input resistors.
    * - C5
      - The schematic's delay left 10 % for the drawn core's wiring under the 1 ns row.
      - serious
@@ -127,4 +128,24 @@ A case marked open is listed in ``signoff/pending``.
      - CI would not hold 30 minutes once the core was drawn.
      - serious
      - The agree and paths benches run their staircases as parallel ngspice runs, one folder and one thread each, and the paths bench reads both modes in one pass. The datasheet keeps a core-minute table per bench.
-     - The wall times that ``.ci/run`` prints. Open: the whole run takes about an hour on 8 cores and one trip run up to 29 minutes, listed as ``ci_wall_time`` (failure note "Trip bench run time").
+     - The wall times that ``.ci/run`` prints. The hour-long runs came from the agree and paths benches' own workers beside the eight bench runs (failure note "Sign-off run time doubled by nested ngspice workers"), and the datasheet's run-time table gives the present figures.
+   * - M1
+     - The model bench gave a residual sigma of 1.0 to 1.95 mV at typ, slow and fast on the extracted core, with 6 to 20 of 200 instances unresolved. The latch-stage offset put V_L beyond the words' span, and a noise of 0.14 to 0.2 mV left gaps between words that the counts could not see.
+     - serious
+     - Two 1.6 kOhm rppd resistors between the inputs and the gate switches add thermal noise near kT/C of the gate node, which dithers the counts (0.21 mV at fast, 0.24 mV at typ). Three attempts on the schematic are in the failure note on the residual offset sigma.
+     - Rows ``residual_offset_sigma`` and ``model_unresolved``. Open: seed 1 meets the row at every corner, and seed 2, whose latch-stage sigma reads 2 to 3.4 mV, misses it.
+   * - M2
+     - The noise fixture divided the output noise by the whole gain at each frequency, so noise behind a pole at the input was restored. With the resistors it read about twice the noise that the gates see.
+     - moderate
+     - The fixture multiplies the input-referred spectrum by the unit gates' own response to the input (failure note "Noise fixture overstated noise behind a pole at the input").
+     - ``tests/test_noise_fixture.py``: a 200 Ohm resistor adds its 4kTR as the gates see it, and a 20 kOhm resistor with its pole inside the band adds well under its unfiltered 4kTR.
+   * - M3
+     - The routed calibration logic missed setup at the slow corner by 0.151 ns: the half-period path from word through the next-permutation logic to a, and outp through both counters and the comparison to best_word in one cycle.
+     - serious
+     - next_word is a register, one signed difference replaces the two counters, and |D| is compared one edge after a word's last sample. Calibration takes one cycle more.
+     - Rows ``flow_setup_slack`` and ``flow_hold_slack`` (flow bench), the logic bench and ``tests/test_rtl.py``. The planted fault ``last_minimum_kept`` is caught by the logic bench.
+   * - M4
+     - The word-change residue with 1.9 kOhm input resistors read 0.106 mV at slow_cold against its 0.1 mV row, and 0.47 mV at the crossing of fast devices and slow passives.
+     - moderate
+     - 1.6 kOhm (failure note "Input resistors too slow for a word change").
+     - Row ``word_change_residue`` at slow_cold. Open: 0.25 mV and 0.12 mV at the two crossings of ``make crossings``, listed in ``signoff/pending``.

@@ -635,7 +635,7 @@ def test_agree_runs_in_groups_of_words(monkeypatch):
     sections = [(word, word, -agree.COARSE_SPAN, agree.COARSE_SPAN, 0.0) for word in offsets]
     agree.ramp_passes("test", sections, {})
     first = [count for name, count in names if "_pass0_" in name]
-    assert len(first) == 4 and max(first) == agree.WORDS_PER_RUN
+    assert len(first) == -(-len(offsets) // agree.WORDS_PER_RUN) and max(first) == agree.WORDS_PER_RUN
     assert len(set(name for name, _ in names)) == len(names)
 
 

@@ -25,3 +25,8 @@ Times of single runs on this machine with four to six other ngspice runs beside 
 above: trip at typical 512 s, trip at slow_cold with the extracted comparator 672 s (the 12-minute line is
 720 s), agree at typical with one worker 973 s, paths at typical with one worker 721 s, latch-offset probe
 218 s, dither 208 s, unit Monte Carlo 27 s.
+
+The clean-clone CI run at cbf0bf5, with the changes above and the model bench, took 1962 s. Its longest run
+was agree at 864 s: with two workers each pass took two waves of runs, and the bench only starts after the
+model and trip runs have had their cores. The agree bench now puts eight words in a run, so each pass is one
+wave of three runs on three workers.

@@ -175,12 +175,21 @@ So attempt 3 still meets the 1 mV row, but the unresolved row is not safe. The g
 is 0.26 to 0.44 ns, well inside the 4 ns period, so successive decisions see independent noise as the
 model assumes.
 
-Next step
----------
+Adopted core
+------------
 
-The row stays open. The change is not in ``dt_comparator`` yet, the model bench has not run attempt 3 at
-slow and slow_cold, and the row is judged on the extracted core, whose units, switches and resistors would
-have to be redrawn. Before that, the noise fixture should account for a pole inside its band, so that the
-model's sigma_n is not overstated. Attempt 3 doubles the kick in the word-change bench, from 1.64 to 3.27
-mV at slow_cold, and its residue of 0.058 mV stays within the 0.1 mV row. The trip, agree, agree_planted,
-paths, dither and divider benches have not been run on it.
+The drawn core now has attempt 1's resistors, shortened to 0.5 um by 3 um (1.6 kOhm at typ) so that a word
+change settles within its row (failure note "Input resistors too slow for a word change"). Attempt 1 kept
+the units and switches, so only the resistors had to be drawn. The noise fixture now refers the noise
+through the first stage alone (failure note "Noise fixture overstated noise behind a pole at the input"),
+and reads 0.24 mV at typ and 0.21 mV at fast on the drawn core.
+
+On the extracted core the figures split by seed. In the signoff run of the 1.9 kOhm core (commit 7fa8f1f)
+seed 1 met the row at every corner, 0.58 mV at typ and 0.10 to 0.13 mV elsewhere, and seed 2 missed it at
+every corner, 1.05 to 2.25 mV with 7 to 22 instances unresolved. Seed 2's latch-stage sigma reads 2.0 to
+3.4 mV there, against 0.7 to 1.6 mV for seed 1, so the row now turns on the latch-stage offset. The
+figures of the final core are in the datasheet, from the run it names.
+
+Not fixed. The next step is the latch-stage offset itself (failure note "Latch-stage offset above its
+budget"), or attempt 3's smaller units, whose wider span tolerates a larger latch-stage offset, drawn and
+extracted.

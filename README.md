@@ -10,9 +10,10 @@ Comparator with Stochastic Offset Voltage Detection Technique for Low-Power ADCs
 
 ```
 vrail ─► dt_divider ─ vdiv ──► dt_input_select ─ inp ─► dt_comparator ─ dip ─► dt_latch ─ outp ─► sg13g2 buffers ─► dt_calibration
-vref  ─►  three equal   ─ vcalp ─►  cal=0  inp=vdiv    ─ inn ─► 8 unit NMOS,  ─ din ─►  latch stage  ─ outn ─►                    │ a[7:0] cal done resolved
-          RC sources    ─ vrefn ─►  cal=1  inp=vcalp,        ▲   gate switches    ▲       and SR latch                            │
-                                    inn=vrefn, inp=inn      │   drain switches   │                                                │
+vref  ─►  three equal   ─ vcalp ─►  cal=0  inp=vdiv    ─ inn ─► rppd inputs,  ─ din ─►  latch stage  ─ outn ─►                    │ a[7:0] cal done resolved
+          RC sources    ─ vrefn ─►  cal=1  inp=vcalp,        ▲   8 unit NMOS,     ▲       and SR latch                            │
+                                    inn=vrefn, inp=inn      │   gate and drain   │                                                │
+                                                            │   switches         │                                                │
 clk ───► dt_clock_buffer ─ clkc (first stage) ──────────────┘                    │       sg13g2_lgcp_1 (enable = !done) ─ gclk ─────┘
                          └ clkl (latch stage) ───────────────────────────────────┘
 ```
@@ -21,28 +22,32 @@ outp is high when inp is above inn, which is when the rail is above its trip poi
 
 ## Results
 
-The comparator core (dt_comparator) is drawn by `layout/dt_comparator.py`, passes the kit's DRC and LVS, and
-every bench that uses it simulates its extracted netlist (capacitance only). The other blocks are schematics
-with estimated wire loads. The figures below are from the clean-clone CI run of `.ci/run` on commit be30256
-(`signoff run signoff/dapple_trip.toml`, the four corners, two mismatch seeds where a row draws mismatch),
-unless the last column names another run. That run started the trip ramp 600 ns after the rail was set; the
-present deck waits 750 ns. The datasheet (`doc/datasheet.rst`) has the figures by corner.
+The comparator core (dt_comparator, with its two input resistors) is drawn by `layout/dt_comparator.py`,
+passes the kit's DRC and LVS, and every bench that uses it simulates its extracted netlist (capacitance
+only). The other blocks are schematics with estimated wire loads. The figures below are from the
+clean-clone CI run of `.ci/run` on commit cbf0bf5 (`signoff run signoff/dapple_trip.toml`, the four
+corners, two mismatch seeds where a row draws mismatch). The datasheet (`doc/datasheet.rst`) has every row
+by corner.
 
-| Figure | Specification | Result | Source | Run |
-|---|---|---|---|---|
-| Rail trip-point error after calibration, typical, seeds 1 and 2 | within 4.5 mV | +0.09, +0.21 mV | transistors, core extracted | CI run at be30256 |
-| Rail trip-point error, every corner, two seeds each | within 6 mV | -0.60 to +0.79 mV in all eight runs, every run resolved | transistors, core extracted | CI run at be30256 |
-| Delay from the clock edge to the SR latch output at 1 mV | at most 1000 ps | 384 ps (fast) to 875 ps (slow_cold) | extracted core | CI run at be30256 |
-| Input-referred noise, a .noise estimate | at most 1.2 mV rms | 0.14 mV (fast) to 0.45 mV (slow_cold) | extracted core, estimate | CI run at be30256 |
-| Power at 250 MHz after calibration, typical | at most 300 uW | 225.4, 225.5 uW | transistors, core extracted | CI run at be30256 |
-| Offsets of eight held-out words against the fitted offset equation | within 0.3 mV | no figure on the extracted core: the agree bench ran past its time-out in both CI runs | extracted core against the fit; the SystemVerilog model is not built | CI runs at be30256 and 99bba03 (timed out) |
-| Residual offset sigma after calibration, 200 instances | at most 1 mV | not measured, the model bench is not built | model | none |
-| Calibration time | at most 25 us | 17.9 us at COUNT = 64 | RTL in Icarus; the logic bench around the model is not built | `tests/test_rtl.py` |
+| Figure | Specification | Result | Source |
+|---|---|---|---|
+| Residual offset sigma after calibration, 200 instances, COUNT = 64 | at most 1 mV | seed 1: 0.09 to 0.48 mV at every corner; seed 2: 1.08 to 2.55 mV (open) | model, parameters from the extracted core |
+| Offset sigma before calibration | reported | 2.82 to 4.97 mV | model |
+| Rail trip-point error after calibration, typical, seeds 1 and 2 | within 4.5 mV | -0.66, +0.78 mV | transistors, core extracted |
+| Rail trip-point error, every corner, two seeds each | within 6 mV | -1.27 to +0.78 mV in all eight runs, every run resolved | transistors, core extracted |
+| Delay from the clock edge to the SR latch output at 1 mV | at most 1000 ps | 389 ps (fast) to 883 ps (slow_cold) | extracted core |
+| Input-referred noise, a .noise estimate | at most 1.2 mV rms | 0.20 mV (fast) to 0.29 mV (slow) | extracted core, estimate |
+| Power at 250 MHz after calibration, typical | at most 300 uW | 231.3, 228.8 uW | transistors, core extracted |
+| Offsets of eight held-out words, model against transistors | within 0.3 mV | 0.018, 0.033 mV | SystemVerilog model against the extracted core |
+| Offset drift of the calibrated word, 25 C to -40 C and 125 C | reported | 1.16, 0.34 mV | extracted core |
+| Calibration time | at most 25 us | 17.94 us | logic bench around the model |
+| Logic bench failures, unknown outputs after reset | none | 0, 0 | Icarus |
+| Setup and hold slack of the routed logic, slow and fast, 5 % derate | not negative | +0.083 ns, +0.121 ns | OpenROAD flow, routed with no violation |
 
-Open rows and parts are listed in `signoff/pending`, which CI prints. The largest open figure is the latch
-stage's offset, 1.9 to 2.7 mV sigma referred to the input against the 1.5 mV line that the calibration's
-coverage needs. The design review's findings and what closes each are in `doc/design_review.rst`, and the
-failures met on the way are in `doc/failures/`.
+Open rows and parts are listed in `signoff/pending`, which CI prints, and the run ends SIGNOFF OPEN. The
+largest open figure is the residual offset at seed 2, whose latch-stage offset sigma reads 2.2 to 3.5 mV
+against the 1.5 mV line that the calibration's coverage needs. The design review's findings and what closes
+each are in `doc/design_review.rst`, and the failures met on the way are in `doc/failures/`.
 
 ## Blocks
 
