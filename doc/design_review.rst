@@ -38,7 +38,7 @@ A case marked open is listed in ``signoff/pending``.
      - Saturated counts kept the first word silently; the step rule used the wrong noise; the unit was too small.
      - serious
      - Unit 2 um by 0.5 um, ``resolved`` output, model to report unresolved instances.
-     - ``tests/test_rtl.py`` (every word saturates, resolved low; a silent comparator, resolved low). ``unit_mc`` bench, row ``unit_offset_sigma``. The latch-stage offset is open (see C1).
+     - ``tests/test_rtl.py`` (every word saturates, resolved low; a silent comparator, resolved low). The model bench's unit Monte Carlo, row ``unit_offset_sigma``. The latch-stage offset is open (see C1).
    * - R5
      - Unknown SR latch state or mid-cycle reset release poisons word 0.
      - serious
@@ -87,8 +87,8 @@ A case marked open is listed in ``signoff/pending``.
    * - S2
      - The residual sigma row can pass with several instances left unresolved.
      - serious
-     - The model command must fail at any corner and seed where an instance is unresolved.
-     - Open: the model bench is not built yet.
+     - The model bench prints the count of unresolved instances, and row ``model_unresolved`` holds it at zero at every corner and seed, beside the residual row.
+     - Row ``model_unresolved``. Open: 1 to 23 instances of 200 are unresolved at seed 2 and up to 2 at seed 1 (see M1).
    * - W1
      - Every word change moves gate-switch charge from one input to the other, and the 23 kOhm sources hold it as several mV of differential during calibration only.
      - serious
@@ -103,7 +103,7 @@ A case marked open is listed in ``signoff/pending``.
      - The latch stage's offset, about 6 mV referred to the input, lay outside the words' reach. The first stage's gain at commit was about 2.5.
      - serious
      - Latch stage re-sized in its own devices: cross-coupled PMOS 24 um by 0.26 um (their length mismatch led at 0.13 um), inputs 6 um by 0.2 um, half-width neutralising dummies, a fingered 24 um tail. Units 4 um by 0.25 um and 2 um drain switches raise gm/C at the same area. The nominal offset of -0.5 mV came from unequal drivers of the two switch phases, and each unit now has two equal local inverters.
-     - Row ``latch_offset_sigma`` at typ and fast, open at 1.6 to 2.0 mV against 1.5 mV. The delay bench prints the gain at commit at every corner. Row ``trip_error`` met at every corner with two seeds.
+     - Row ``latch_offset_sigma`` at typ and fast, open at 1.2 and 2.7 mV (typ) against 1.5 mV on the extracted core. The delay bench prints the gain at commit at every corner. Row ``trip_error`` met at every corner with two seeds.
    * - C2
      - Calibration and normal mode saw offsets 0.86 to 1.43 mV apart at the rail, partly from a bench that settled one cycle after a word change.
      - serious
