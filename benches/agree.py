@@ -437,7 +437,7 @@ def path_difference(environment, workers=WORKERS):
     slowest = max(slowest_source(taus[mode], mode) for mode in PATH_DIRECTIONS)
     settle = int(math.ceil(SOURCE_SETTLE * slowest / PERIOD))
 
-    sections, falling = {}, set()
+    sections = {}
     for mode, directions in PATH_DIRECTIONS.items():
         for direction in directions:
             for word in PATH_WORDS:

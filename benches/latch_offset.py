@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Latch-stage offset V_L of eight mismatch draws of the core, each the mean of a word and its complement."""
 
 import os
@@ -207,26 +206,3 @@ def spread(values):
     if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
         raise BenchError("a sigma needs two or more finite offsets")
     return float(np.std(values, ddof=1)), float(np.mean(values))
-
-
-def main():
-    environment = dict(os.environ)
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF"):
-        if not environment.get(key):
-            raise BenchError(f"{key} is not set")
-
-    points = ramp_passes(environment)
-    values = latch_offsets(points)
-    sigma, mean = spread(values)
-    for copy, value in enumerate(values):
-        print(f"* copy {copy}: {WORDS[0]:08b} {points[(copy, WORDS[0])]:+.3f} mV, "
-              f"{WORDS[1]:08b} {points[(copy, WORDS[1])]:+.3f} mV, V_L {value:+.3f} mV")
-    for copy, value in enumerate(values):
-        print(f"latch_offset_copy{copy}_mv = {value:.4f}")
-    print(f"latch_offset_mean_mv = {mean:.4f}")
-    print(f"latch_offset_sigma_mv = {sigma:.4f}")
-
-
-if __name__ == "__main__":
-    measure.run_bench("latch_offset", main, (BenchError, measure.MeasurementError, measure.RawFileError,
-                                             OSError, KeyError, ValueError))

@@ -2,7 +2,6 @@
 """Input-referred noise of the first stage, a .noise estimate at mid-integration."""
 
 import argparse
-import math
 import os
 import pathlib
 import sys

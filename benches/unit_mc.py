@@ -1,7 +1,5 @@
-#!/usr/bin/env python3
 """Unit offset sigma from 200 unit instances at the integration operating point."""
 
-import os
 import pathlib
 import sys
 
@@ -9,7 +7,6 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
-import noise  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
 DECK = HERE / "unit_mc.sp"
@@ -54,19 +51,3 @@ def unit_currents(folder, header, netlist, level):
     if np.any(np.abs(units) < 1e-9):
         raise BenchError("a unit carries no current at the integration operating point")
     return units, transconductance
-
-
-def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    _, level = noise.integration_point(folder, header, netlist, vdd)
-    units, transconductance = unit_currents(folder, header, netlist, level)
-    print(f"mid_level_v = {level:.4f}")
-    print(f"unit_current_ua = {np.mean(np.abs(units)) * 1e6:.4f}")
-    print(f"unit_gm_us = {transconductance * 1e6:.3f}")
-    print(f"unit_sigma_mv = {unit_sigma(units, transconductance) * 1e3:.4f}")
-
-
-if __name__ == "__main__":
-    measure.run_bench("unit_mc", main, (BenchError, measure.MeasurementError, measure.RawFileError, KeyError, ValueError))
