@@ -61,7 +61,7 @@ Pins
      - high while calibrating, inputs shorted to the reference
    * - done, resolved
      - out
-     - calibration finished, and some word with at least one valid decision had |CNT_P - CNT_N| below COUNT
+     - calibration finished, and some word with at least one valid decision had ``|CNT_P - CNT_N|`` below COUNT
    * - vdd, vss
      - supply
      - 1.08 V to 1.32 V
@@ -115,7 +115,7 @@ corner and seed under test and then runs 200 instances of ``model/dt_comparator_
   complement's 50 % points, read by a staircase of 4 mV and then 0.8 mV steps;
 - sigma_n from the noise fixture, a .noise estimate of the first stage held at mid-integration and integrated
   up to 1/(2 T_int);
-- t0, τ and V_sat of the delay law t0 + τ ln(V_sat/|V|) from the delay at 0.1 mV to 100 mV of overdrive.
+- t0, τ and V_sat of the delay law t0 + τ ln(V_sat/``|V|``) from the delay at 0.1 mV to 100 mV of overdrive.
 
 .. list-table::
    :header-rows: 1
@@ -284,7 +284,7 @@ Delay
 
 .. image:: plots/delay_overdrive.png
 
-The delay from the clock edge to the SR latch output follows t0 + τ ln(V_sat/|V|) within 16 ps at fast and
+The delay from the clock edge to the SR latch output follows t0 + τ ln(V_sat/``|V|``) within 16 ps at fast and
 75 ps at slow_cold, where the delay still falls past 30 mV of overdrive. τ is 28 ps at fast and 126 ps at
 slow_cold. At 1 mV the delay is 561 ps at typ, 864 ps at slow, 883 ps at slow_cold and 389 ps at fast
 (extracted core), and 576 ps at fast, 125 C and 1.08 V. The plot shows seed 1 at each corner with the
@@ -300,7 +300,7 @@ replicas of the reference. The word changes on the falling clock edge, half a cy
 decision, and a word change leaves at most 0.049 mV on any unit gate at the next rising edge at
 slow_cold (word_change bench).
 
-The logic counts one signed difference D = CNT_P - CNT_N for each word and compares |D| with the best so far
+The logic counts one signed difference D = CNT_P - CNT_N for each word and compares ``|D|`` with the best so far
 one edge after the word's last sample. A word whose samples held no valid pair (outp and outn equal or
 unknown every time) is no candidate, so a comparator that never decides leaves resolved low. The
 self-checking logic bench runs the logic around the comparator model at COUNT = 64 and COUNT = 4 with eleven

@@ -142,7 +142,7 @@ A case marked open is listed in ``signoff/pending``.
    * - M3
      - The routed calibration logic missed setup at the slow corner by 0.151 ns: the half-period path from word through the next-permutation logic to a, and outp through both counters and the comparison to best_word in one cycle.
      - serious
-     - next_word is a register, one signed difference replaces the two counters, and |D| is compared one edge after a word's last sample. Calibration takes one cycle more.
+     - next_word is a register, one signed difference replaces the two counters, and ``|D|`` is compared one edge after a word's last sample. Calibration takes one cycle more.
      - Rows ``flow_setup_slack`` and ``flow_hold_slack`` (flow bench), the logic bench and ``tests/test_rtl.py``. The planted fault ``last_minimum_kept`` is caught by the logic bench.
    * - M4
      - The word-change residue with 1.9 kOhm input resistors read 0.106 mV at slow_cold against its 0.1 mV row, and 0.47 mV at the crossing of fast devices and slow passives.

@@ -27,13 +27,13 @@ Fix: the RTL was changed, and the flow settings and constraints were left as the
   more, and elaboration stops with an error below that.
 * The two counters are replaced by one signed difference D = CNT_P - CNT_N and a flag that is set by
   any valid decision. The decision only selects D + 1, D - 1 or D, which are formed from the register.
-  |D| is compared with best_magnitude on the edge after the word's last sample. D still holds the
+  ``|D|`` is compared with best_magnitude on the edge after the word's last sample. D still holds the
   word's count at that edge, and the next word's count starts from zero there. The last word's
   comparison needs one more state, so done rises one cycle later, after 5 + 70·COUNT rising edges from
   the release (285 cycles or 1.14 us at COUNT = 4, 17.94 us at COUNT = 64).
 
 Two earlier versions of the fix still missed. Selecting precomputed counts by the decision, with the
-comparison left in the sampling cycle, missed by 0.135 ns on the path from the counts through |D| to
+comparison left in the sampling cycle, missed by 0.135 ns on the path from the counts through ``|D|`` to
 best_word. Moving the comparison one edge later with both counters kept, which needs the closed word
 and its magnitude in 15 more flip-flops, met every internal path, but the die grew from 188 um to
 210 um and the clock tree got a fourth buffer level. The outputs that leave on the falling edge
