@@ -88,9 +88,11 @@ calibration then takes another 17.94 us, with outp and outn invalid while cal is
 resolved low after done means that no word got a count within the counters' window, so the search had
 nothing to choose from and kept the first word, 00001111. The comparator then works with its uncalibrated
 offset, several millivolts at the input and 1.5 times that at the rail. This happens when the latch
-stage's offset lies beyond the span of the words' offsets, so calibrating again gives the same result; the
+stage's offset lies beyond the span of the words' offsets, or between two words further apart than the
+counts' window. Both are properties of the part, so calibrating again mostly gives the same result, and the
 system should widen its regulation band by the uncalibrated offset or flag the part. A run that ends with
-resolved high has its residual offset within the figures of the electrical table.
+resolved high keeps a residual offset within about two noise sigmas, a few tenths of a millivolt at the
+input (see the plot under "Offset and calibration").
 
 Electrical characteristics
 --------------------------
@@ -220,9 +222,9 @@ corner and seed under test and then runs 200 instances of ``model/dt_comparator_
      - 1.50
      - 13
 
-The figures are from the model bench's runs in the run named above. The mean V_L is the latch-stage probe's
-50 % point with the sign of an input offset, and the model adds it to every instance. Seed 1 meets the
-specification's 1 mV at every corner and seed 2 misses it at every corner. Seed 2's latch-stage sigma reads
+The figures are from the model bench's runs in the run named above. The mean V_L is the mean of the
+probe's eight 50 % points, and the model gives every instance that offset, with the opposite sign, on top
+of its own draw. Seed 1 meets the specification's 1 mV at every corner and seed 2 misses it at every corner. Seed 2's latch-stage sigma reads
 2.2 to 3.5 mV, against 0.7 to 1.5 mV for seed 1, and the instances that end unresolved set its residual.
 The row stays open (failure note "Residual offset sigma above 1 mV").
 
@@ -239,8 +241,9 @@ Input resistors
 
 Each input passes through an rppd of 0.5 um by 3 um (1.6 kOhm at typ) before the gate switches. Its
 thermal noise on the unit gates, a node of about 0.2 pF, is near kT/C and independent from one decision to
-the next, because the node's time constant (about 0.35 ns) is short against the 4 ns period. It raises
-the noise that dithers the counts from 0.14 to 0.21 mV at fast and from 0.18 to 0.24 mV at typ. A larger
+the next, because the node's time constant (about 0.3 ns) is short against the 4 ns period. It raises
+the noise that dithers the counts from 0.14 to 0.20 mV at fast and from 0.18 to 0.23 mV at typ (noise
+bench, extracted core, without the resistors in ``signoff sim`` runs of commit 78c663e). A larger
 resistor adds little more noise, since the node is near its kT/C, but slows the gates' settling after a
 word change, which must stay within 0.1 mV at the next edge (word_change bench, slow_cold).
 
@@ -253,9 +256,10 @@ Unit count and step
 ~~~~~~~~~~~~~~~~~~~
 
 We keep eight units, which give 70 words, so that a search at COUNT = 4 fits in 300 cycles (ten units
-would need 252 words). The unit is 4 um by 0.25 um, 1 um² for a sigma near 4 mV, so the words span about
-±6 mV, twice the uncalibrated sigma of about 3 to 4 mV. Near zero, neighbouring words lie about 0.2 mV
-apart, below twice the noise at every corner. ``benches/coverage.py`` runs the same search on the offset
+would need 252 words). The unit is 4 um by 0.25 um, 1 um² for a sigma near 4 mV (3.5 to 3.9 mV
+measured). The words' offsets about V_L then span about ±6 mV, which covers three sigma of a latch-stage
+offset up to 2 mV, the 1.5 mV budget with margin, and the unit part of the uncalibrated offset by
+construction. Near zero, neighbouring words lie about 0.2 mV apart, below twice the noise at every corner. ``benches/coverage.py`` runs the same search on the offset
 equation over 20 000 instances and reproduces the model bench's picture: at a latch-stage sigma of 1.5 mV
 and a noise of 0.25 mV the residual sigma is about 0.4 mV with under 1 % unresolved, and at 2.5 mV it is
 about 1.1 mV with 4 % unresolved. The latch-stage offset is therefore the term that decides the residual
@@ -276,8 +280,9 @@ Offset drift
 ~~~~~~~~~~~~
 
 The word with the smallest offset at 25 C moves by up to 1.16 mV (seed 1: -0.19 mV at 25 C, +0.39 mV at
--40 C and -1.35 mV at 125 C) and 0.34 mV (seed 2) at the input, typical process and supply (agree bench). A part that calibrates at one temperature and works at the
-other end of the range carries that drift on top of its residual offset.
+-40 C and -1.35 mV at 125 C) and 0.34 mV (seed 2) at the input, typical process and supply (agree bench).
+A part that calibrates at one temperature and works at the other end of the range carries that drift on
+top of its residual offset.
 
 Delay
 -----
