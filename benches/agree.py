@@ -41,7 +41,7 @@ MOVES = 2
 
 # Runs of one pass go to parallel ngspice workers, one folder and one thread each.
 WORKERS = 4
-WORDS_PER_RUN = 8
+WORDS_PER_RUN = 6
 
 # bench timing, as in agree.sp and paths.sp
 PERIOD = 4e-9

@@ -419,7 +419,8 @@ Wall time of each bench's runs in the run named above, which shared 8 cores, fro
 as CI prints it. A run's wall time counts the time it waited for a core. The whole of ``.ci/run`` took
 1962 s against an aim of 30 minutes: the project's tests, the channel's sign-off (spec 27 minutes, the
 three planted faults 244 s) and the drawn block's own run. The longest single run, agree at 864 s, was over
-the 12-minute line, and the agree bench now reads each pass in one wave of three runs.
+the 12-minute line. A later run with three agree workers was slower (failure note "Sign-off run time
+doubled by nested ngspice workers").
 
 .. list-table::
    :header-rows: 1

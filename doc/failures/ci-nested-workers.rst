@@ -28,5 +28,10 @@ above: trip at typical 512 s, trip at slow_cold with the extracted comparator 67
 
 The clean-clone CI run at cbf0bf5, with the changes above and the model bench, took 1962 s. Its longest run
 was agree at 864 s: with two workers each pass took two waves of runs, and the bench only starts after the
-model and trip runs have had their cores. The agree bench now puts eight words in a run, so each pass is one
-wave of three runs on three workers.
+model and trip runs have had their cores. With eight words a run and three workers, one wave a pass, the
+clean-clone CI run at 6a58de3 was slower: agree still took 863 s, the paths bench's longest run went from
+631 to 741 s and the spec check from 1626 to 1799 s, because every run waited longer for a core. The agree
+bench is back at two workers and six words a run. Not fixed: the whole run stays a few minutes over 30
+minutes and agree over the 12-minute line. The sign-off starts agree only once the model and trip runs are
+under way, and its single-thread time is about 14 minutes, so a shorter agree run needs fewer cycles, not
+more workers.
