@@ -60,6 +60,7 @@ each are in `doc/design_review.rst`, and the failures met on the way are in `doc
 | Clock buffer | `circuits/dt_clock_buffer.sp` | clk clkc clkl vdd vss |
 | Channel top | `circuits/dt_channel.sp` | vrail vref clk cal a0 to a7 done outp outn gclk vdd vss |
 | Calibration logic | `rtl/dt_calibration.sv` | clk rst_n outp outn a[7:0] cal done resolved |
+| Comparator model, real-number SystemVerilog | `model/dt_comparator_model.sv` | clk a[7:0] outp outn |
 
 The input select has a vref port that the plan's table lacks. It holds the midpoint of the vdiv T-switch
 on vref during calibration, so that a rail still at 0 V leaks nothing into inp, and it shorts inp to inn
