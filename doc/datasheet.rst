@@ -16,7 +16,7 @@ simulates its extracted netlist, capacitance only. The divider, input select, la
 are schematics with estimated wire loads, and the calibration logic runs as RTL in d_cosim on the trip
 bench. The residual offset comes from the real-number model of the comparator, whose parameters the model
 bench measures on transistors at each corner and seed. Unless a figure names another run, it is from
-the clean-clone CI run of ``.ci/run`` at commit cbf0bf5, which ran ``signoff run signoff/dapple_trip.toml`` at the four corners of the specification, with
+the clean-clone CI run of ``.ci/run`` at commit 20a691c, which ran ``signoff run signoff/dapple_trip.toml`` at the four corners of the specification, with
 two mismatch seeds where a row draws mismatch.
 
 .. code-block:: text
@@ -417,10 +417,10 @@ Run time
 
 Wall time of each bench's runs in the run named above, which shared 8 cores, from ``benches/wall_times.py``
 as CI prints it. A run's wall time counts the time it waited for a core. The whole of ``.ci/run`` took
-1962 s against an aim of 30 minutes: the project's tests, the channel's sign-off (spec 27 minutes, the
-three planted faults 244 s) and the drawn block's own run. The longest single run, agree at 864 s, was over
-the 12-minute line. A later run with three agree workers was slower (failure note "Sign-off run time
-doubled by nested ngspice workers").
+1817 s against an aim of 30 minutes: the project's tests, the channel's sign-off (spec 1532 s, the three
+planted faults 241 s) and the drawn block's own run. The longest single run, agree at 791 s, is over the
+12-minute line. A run with three agree workers was slower (failure note "Sign-off run time doubled by
+nested ngspice workers").
 
 .. list-table::
    :header-rows: 1
@@ -431,33 +431,33 @@ doubled by nested ngspice workers").
      - Total (s)
    * - trip
      - 8
-     - 534
-     - 3939
+     - 502
+     - 3695
    * - paths (three workers a run)
      - 5
-     - 631
-     - 3022
+     - 553
+     - 2629
    * - model
      - 9
-     - 323
-     - 2575
+     - 290
+     - 2356
    * - agree (two workers a run)
      - 2
-     - 864
-     - 1716
+     - 791
+     - 1572
    * - dither
      - 1
-     - 336
-     - 336
+     - 326
+     - 326
    * - word_change
      - 1
-     - 266
-     - 266
+     - 212
+     - 212
    * - flow
      - 1
-     - 150
-     - 150
+     - 129
+     - 129
    * - divider, divider_mc, delay, noise, switch, logic
      - 21
-     - 17
-     - 153
+     - 13
+     - 115

@@ -3,7 +3,7 @@
 Electrical characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every row of the sign-off configuration, from the clean-clone CI run of .ci/run at cbf0bf5. A cell lists the figure of each
+Every row of the sign-off configuration, from the clean-clone CI run of .ci/run at 20a691c. A cell lists the figure of each
 mismatch sample at that corner, and an empty cell is a corner that the row does not run. Each row says
 what was simulated: the model, the extracted comparator with the other blocks as schematics
 (transistors), or a block's schematic.
@@ -224,9 +224,9 @@ what was simulated: the model, the extracted comparator with the other blocks as
    * - Instances that end with resolved low, 200 model instances (model)
      - at most 0
      - 1, 12
-     -
-     -
-     -
+     - 2, 23
+     - 0, 8
+     - 1, 13
    * - Latch-stage offset on nominal models, referred to the input, the mean of word 00001111's and its complement's 50 % points (comparator extracted)
      - within ±1 mV
      - 0

@@ -35,3 +35,6 @@ bench is back at two workers and six words a run. Not fixed: the whole run stays
 minutes and agree over the 12-minute line. The sign-off starts agree only once the model and trip runs are
 under way, and its single-thread time is about 14 minutes, so a shorter agree run needs fewer cycles, not
 more workers.
+
+The clean-clone CI run at 20a691c, with agree at two workers and six words a run again, took 1817 s (spec
+1532 s, faults 241 s), and agree's longest run 791 s.

@@ -22,5 +22,5 @@ fast at 4 % for COUNT 64 and 14 % for COUNT 4 with the measured latch-stage offs
 The core now has two 1.6 kOhm input resistors, whose thermal noise on the unit gates adds dither, and the
 noise fixture refers the first stage's noise through the first stage alone (failure note "Noise fixture
 overstated noise behind a pole at the input"). The estimate reads 0.20 mV at fast, 0.23 mV at typ,
-0.29 mV at slow and slow_cold (clean-clone CI run at cbf0bf5), still below the 0.5 to 0.7 mV above. A gate
+0.29 mV at slow and slow_cold (clean-clone CI run at 20a691c), still below the 0.5 to 0.7 mV above. A gate
 node near its kT/C caps what a resistor can add. Still open.

@@ -156,7 +156,7 @@ stays on the pending list with these figures.
 
 With the input resistors of the failure note on the residual offset sigma, the model bench's two-pass probe
 reads 1.21 and 2.71 mV at typ and 1.15 and 2.37 mV at fast on the extracted core (clean-clone CI run at
-cbf0bf5), and 1.51 and 3.50 mV at slow, 0.72 and 2.17 mV at slow_cold. The resistors change the fixed-seed
+20a691c), and 1.51 and 3.50 mV at slow, 0.72 and 2.17 mV at slow_cold. The resistors change the fixed-seed
 draws, so these are other devices than the figures above. Seed 2 decides the residual row, which it misses
 at every corner. With eight copies a seed the sigma is known to about 25 %, and the spread between the two
 seeds is larger than that, so more seeds are needed before the next sizing is judged.

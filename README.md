@@ -25,7 +25,7 @@ outp is high when inp is above inn, which is when the rail is above its trip poi
 The comparator core (dt_comparator, with its two input resistors) is drawn by `layout/dt_comparator.py`,
 passes the kit's DRC and LVS, and every bench that uses it simulates its extracted netlist (capacitance
 only). The other blocks are schematics with estimated wire loads. The figures below are from the
-clean-clone CI run of `.ci/run` on commit cbf0bf5 (`signoff run signoff/dapple_trip.toml`, the four
+clean-clone CI run of `.ci/run` on commit 20a691c (`signoff run signoff/dapple_trip.toml`, the four
 corners, two mismatch seeds where a row draws mismatch). The datasheet (`doc/datasheet.rst`) has every row
 by corner.
 
