@@ -1,8 +1,6 @@
-#!/usr/bin/env python3
 """Decision delay against overdrive, and the model's delay law fitted to it."""
 
 import math
-import os
 import pathlib
 import re
 import sys
@@ -121,29 +119,18 @@ def _numbers(fields, line, scale):
     return values
 
 
+def fit_points(points):
+    """The delay law fitted to {overdrive: (outp delay, outn delay)}, and its worst error."""
+    overdrives = [value for value in points for _ in range(2)]
+    delays = [delay for value in points for delay in points[value]]
+    return fit_delay_law(overdrives, delays)
+
+
 def delay_fit(folder, header, netlist):
     """Thresholds, delays and the fitted law of the core at the sample under test."""
     text = DECK.read_text()
     measure.run_ngspice(measure.compose_deck(text, header, netlist), folder, "delay_overdrive")
     thresholds, points = read_points((folder / "delay_overdrive.log").read_text(errors="replace"),
                                      deck_overdrives(text))
-    overdrives = [value for value in points for _ in range(2)]
-    delays = [delay for value in points for delay in points[value]]
-    law, worst = fit_delay_law(overdrives, delays)
+    law, worst = fit_points(points)
     return thresholds, points, law, worst
-
-
-def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    thresholds, points, law, worst = delay_fit(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    print(f"* thresholds {thresholds[0]:+.4f} mV after outn, {thresholds[1]:+.4f} mV after outp")
-    for overdrive, (rising, falling) in points.items():
-        print(f"* {overdrive:g} mV: outp {rising:.1f} ps, outn {falling:.1f} ps, law {float(law.delay_ps(overdrive)):.1f} ps")
-    print(f"t0_ps = {law.t0_ps:.2f}")
-    print(f"tau_ps = {law.tau_ps:.3f}")
-    print(f"vsat_mv = {law.vsat_mv:.3f}")
-    print(f"delay_fit_error_ps = {worst:.2f}")
-
-
-if __name__ == "__main__":
-    measure.run_bench("delay_overdrive", main, (measure.MeasurementError, OSError, KeyError))

@@ -78,8 +78,7 @@ def delay_plot(folders, target):
                                                 delay_overdrive.deck_overdrives(text))
         overdrives = sorted(points)
         slowest = [max(points[value]) for value in overdrives]
-        law, _ = delay_overdrive.fit_delay_law([v for v in overdrives for _ in range(2)],
-                                               [d for v in overdrives for d in points[v]])
+        law, _ = delay_overdrive.fit_points(points)
         line = axis.semilogx(overdrives, slowest, "o", label=corner)[0]
         grid = np.logspace(np.log10(overdrives[0]), np.log10(overdrives[-1]), 50)
         axis.semilogx(grid, law.delay_ps(grid), "-", color=line.get_color(), linewidth=1)
