@@ -40,7 +40,7 @@ deps:
 	python3 -m pip install --quiet --disable-pip-version-check numpy pytest klayout
 
 # main job: the whole channel at the typical corner
-trip: deps rtl
+trip: deps rtl layout
 	signoff sim $(SIGNOFF_CONFIG) trip --corner typ --samples 2
 
 test: deps rtl kit-rules
