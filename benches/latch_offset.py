@@ -1,4 +1,4 @@
-"""Latch-stage offset V_L of eight mismatch draws of the core, each the mean of a word and its complement."""
+"""Latch-stage offset V_L of sixteen mismatch draws of the core, each the mean of a word and its complement."""
 
 import os
 import pathlib
@@ -14,7 +14,7 @@ import measure  # noqa: E402
 HERE = pathlib.Path(__file__).resolve().parent
 DECK = HERE / "latch_offset.sp"
 STIMULUS = "latch_offset_stimulus.inc"
-COPIES = 8
+COPIES = 16
 
 # By the offset equation the units' centred offsets change sign between a word and its
 # complement, so the mean of the two is V_L exactly, with unit mismatch on.

@@ -1,4 +1,4 @@
-DAPPLE-TRIP latch-stage offset, eight copies of the core
+DAPPLE-TRIP latch-stage offset, sixteen copies of the core
 .include ../circuits/dt_clock_buffer.sp
 .include ../circuits/dt_comparator.sp
 .include ../circuits/dt_latch.sp
@@ -42,14 +42,22 @@ xcore4 clksrc inpsrc4 innsrc4 word0 word1 word2 word3 word4 word5 word6 word7 ou
 xcore5 clksrc inpsrc5 innsrc5 word0 word1 word2 word3 word4 word5 word6 word7 outp5 outn5 vdd vss probe_core
 xcore6 clksrc inpsrc6 innsrc6 word0 word1 word2 word3 word4 word5 word6 word7 outp6 outn6 vdd vss probe_core
 xcore7 clksrc inpsrc7 innsrc7 word0 word1 word2 word3 word4 word5 word6 word7 outp7 outn7 vdd vss probe_core
+xcore8 clksrc inpsrc8 innsrc8 word0 word1 word2 word3 word4 word5 word6 word7 outp8 outn8 vdd vss probe_core
+xcore9 clksrc inpsrc9 innsrc9 word0 word1 word2 word3 word4 word5 word6 word7 outp9 outn9 vdd vss probe_core
+xcore10 clksrc inpsrc10 innsrc10 word0 word1 word2 word3 word4 word5 word6 word7 outp10 outn10 vdd vss probe_core
+xcore11 clksrc inpsrc11 innsrc11 word0 word1 word2 word3 word4 word5 word6 word7 outp11 outn11 vdd vss probe_core
+xcore12 clksrc inpsrc12 innsrc12 word0 word1 word2 word3 word4 word5 word6 word7 outp12 outn12 vdd vss probe_core
+xcore13 clksrc inpsrc13 innsrc13 word0 word1 word2 word3 word4 word5 word6 word7 outp13 outn13 vdd vss probe_core
+xcore14 clksrc inpsrc14 innsrc14 word0 word1 word2 word3 word4 word5 word6 word7 outp14 outn14 vdd vss probe_core
+xcore15 clksrc inpsrc15 innsrc15 word0 word1 word2 word3 word4 word5 word6 word7 outp15 outn15 vdd vss probe_core
 
 * Against reltol 1e-4 and 20 ps steps this setting moved the nominal 50 % point by less than 0.01 mV and
 * each device's offset sensitivity by less than 0.01 mV/mV, in about 55 % of the run time.
 .options method=gear reltol=1e-3
 .control
-save clksrc outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6 outp7 outn7
+save clksrc outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6 outp7 outn7 outp8 outn8 outp9 outn9 outp10 outn10 outp11 outn11 outp12 outn12 outp13 outn13 outp14 outn14 outp15 outn15
 tran 50p $&t_stop
-write latch_offset.raw clksrc outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6 outp7 outn7
+write latch_offset.raw clksrc outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6 outp7 outn7 outp8 outn8 outp9 outn9 outp10 outn10 outp11 outn11 outp12 outn12 outp13 outn13 outp14 outn14 outp15 outn15
 quit 0
 .endc
 .end

@@ -13,6 +13,12 @@ import measure  # noqa: E402
 from latch_offset import BenchError  # noqa: E402
 
 RESOLUTION = latch_offset.STEPS[-1] / 2 + 1e-9
+COPIES = latch_offset.COPIES
+
+
+def padded(values):
+    """The first copies' values, and zero for every copy after them."""
+    return list(values) + [0.0] * (COPIES - len(values))
 
 
 def fake_simulator(offsets, calls=None):
@@ -37,8 +43,8 @@ def copies(latch, unit):
 # known answers
 
 def test_latch_offsets_are_the_mean_of_word_and_complement(monkeypatch):
-    latch = [0.7, -1.9, 2.4, 0.05, -0.6, 1.3, -2.2, 0.4]
-    unit = [3.1, -2.7, 5.5, -6.2, 0.9, -4.4, 2.0, 7.3]
+    latch = padded([0.7, -1.9, 2.4, 0.05, -0.6, 1.3, -2.2, 0.4])
+    unit = padded([3.1, -2.7, 5.5, -6.2, 0.9, -4.4, 2.0, 7.3])
     monkeypatch.setattr(latch_offset, "simulate", fake_simulator(copies(latch, unit)))
     values = latch_offset.latch_offsets(latch_offset.ramp_passes({}))
     assert values == pytest.approx(latch, abs=RESOLUTION)
@@ -55,15 +61,15 @@ def test_sigma_and_mean_of_a_known_set():
 
 
 def test_sign_of_the_offset_follows_the_input_needed(monkeypatch):
-    latch = [-2.5] * 8
-    monkeypatch.setattr(latch_offset, "simulate", fake_simulator(copies(latch, [0.0] * 8)))
+    latch = [-2.5] * COPIES
+    monkeypatch.setattr(latch_offset, "simulate", fake_simulator(copies(latch, [0.0] * COPIES)))
     values = latch_offset.latch_offsets(latch_offset.ramp_passes({}))
     assert np.all(values == pytest.approx(-2.5, abs=RESOLUTION))
 
 
 def test_a_step_beyond_the_coarse_span_is_moved_to(monkeypatch):
-    latch = [0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1.0]
-    unit = [0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, latch_offset.COARSE_SPAN + 6.3]
+    latch = padded([0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1.0])
+    unit = padded([0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, latch_offset.COARSE_SPAN + 6.3])
     calls = []
     monkeypatch.setattr(latch_offset, "simulate", fake_simulator(copies(latch, unit), calls))
     points = latch_offset.ramp_passes({})
@@ -75,9 +81,9 @@ def test_a_step_beyond_the_coarse_span_is_moved_to(monkeypatch):
 # unequal values in both orders
 
 def test_unequal_copies_keep_their_own_offsets_in_both_orders(monkeypatch):
-    latch = [2.9, -0.4, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
-    unit = [1.2, -3.3, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
-    for order in (list(range(8)), [1, 0, 2, 3, 4, 5, 6, 7]):
+    latch = padded([2.9, -0.4])
+    unit = padded([1.2, -3.3])
+    for order in (list(range(COPIES)), [1, 0] + list(range(2, COPIES))):
         offsets = copies([latch[i] for i in order], [unit[i] for i in order])
         monkeypatch.setattr(latch_offset, "simulate", fake_simulator(offsets))
         values = latch_offset.latch_offsets(latch_offset.ramp_passes({}))
@@ -89,7 +95,7 @@ def test_unequal_copies_keep_their_own_offsets_in_both_orders(monkeypatch):
 
 def test_stimulus_holds_each_copy_level_at_its_decision():
     schedule = latch_offset.Schedule()
-    rows = [[0.5 * copy + step for step in (-1.0, 0.0, 1.0)] for copy in range(8)]
+    rows = [[0.5 * copy + step for step in (-1.0, 0.0, 1.0)] for copy in range(COPIES)]
     schedule.add(0x0F, 0x0F, rows)
     text = latch_offset.stimulus(schedule, 1.2, 0.6)
     for copy in (0, 5):
@@ -110,9 +116,9 @@ def test_deck_without_its_stimulus_include_fails(monkeypatch, tmp_path):
         latch_offset.compose("header.spice", "netlist.spice")
 
 
-def test_deck_has_eight_copies_and_saves_their_outputs():
+def test_deck_has_all_copies_and_saves_their_outputs():
     text = latch_offset.DECK.read_text()
-    assert len(re.findall(r"(?m)^xcore\d ", text)) == latch_offset.COPIES
+    assert len(re.findall(r"(?m)^xcore\d+ ", text)) == latch_offset.COPIES
     for copy in range(latch_offset.COPIES):
         assert re.search(rf"(?m)^save .* outp{copy} outn{copy}\b", text)
         assert re.search(rf"(?m)^write .* outp{copy} outn{copy}\b", text)
@@ -142,39 +148,39 @@ def fake_plot(schedule, decided, drop=None, edges=None):
 
 def one_section():
     schedule = latch_offset.Schedule()
-    schedule.add(0x0F, 0x0F, [[-1.0, 0.0, 1.0]] * 8)
+    schedule.add(0x0F, 0x0F, [[-1.0, 0.0, 1.0]] * COPIES)
     return schedule
 
 
 def test_decisions_read_back_from_a_plot():
     schedule = one_section()
-    decided = [[0, 0, 1, 1]] * 8
+    decided = [[0, 0, 1, 1]] * COPIES
     found = latch_offset.read_decisions(fake_plot(schedule, decided), schedule, 1.2, "test")
-    assert [list(row) for row in found] == [[0, 0, 1, 1]] * 8
+    assert [list(row) for row in found] == [[0, 0, 1, 1]] * COPIES
 
 
 def test_missing_output_vector_fails():
     schedule = one_section()
     with pytest.raises(KeyError):
-        latch_offset.read_decisions(fake_plot(schedule, [[0, 0, 1, 1]] * 8, drop="v(outn3)"), schedule, 1.2, "test")
+        latch_offset.read_decisions(fake_plot(schedule, [[0, 0, 1, 1]] * COPIES, drop="v(outn3)"), schedule, 1.2, "test")
 
 
 def test_missing_clock_edges_fail():
     schedule = one_section()
     with pytest.raises(BenchError):
-        latch_offset.read_decisions(fake_plot(schedule, [[0, 0, 1, 1]] * 8, edges=2), schedule, 1.2, "test")
+        latch_offset.read_decisions(fake_plot(schedule, [[0, 0, 1, 1]] * COPIES, edges=2), schedule, 1.2, "test")
 
 
 def test_outputs_alike_fail():
     schedule = one_section()
-    plot = fake_plot(schedule, [[0, 0, 1, 1]] * 8)
+    plot = fake_plot(schedule, [[0, 0, 1, 1]] * COPIES)
     plot.vectors["v(outn2)"] = plot.vectors["v(outp2)"].copy()
     with pytest.raises(BenchError):
         latch_offset.read_decisions(plot, schedule, 1.2, "test")
 
 
 def test_a_copy_without_a_word_fails():
-    points = {(copy, word): 0.0 for copy in range(8) for word in latch_offset.WORDS}
+    points = {(copy, word): 0.0 for copy in range(COPIES) for word in latch_offset.WORDS}
     del points[(4, 0xF0)]
     with pytest.raises(BenchError):
         latch_offset.latch_offsets(points)
@@ -188,7 +194,7 @@ def test_garbled_offsets_fail():
 
 
 def test_a_ramp_that_never_crosses_fails(monkeypatch):
-    offsets = [{0x0F: 500.0, 0xF0: 0.0}] + [{0x0F: 0.0, 0xF0: 0.0}] * 7
+    offsets = [{0x0F: 500.0, 0xF0: 0.0}] + [{0x0F: 0.0, 0xF0: 0.0}] * (COPIES - 1)
     monkeypatch.setattr(latch_offset, "simulate", fake_simulator(offsets))
     with pytest.raises(BenchError):
         latch_offset.ramp_passes({})
