@@ -55,6 +55,17 @@ bfirst first 0 v=v(dip)-v(din)
 .meas tran first_n find v(first) when v(split)={-0.1*vdd} fall=1 td=12.5n
 .meas tran gain_commit param='(first_n-first_p)/(2*vod)'
 
+* The first stage's differential peaks while dip and din still fall and decays as both reach ground,
+* so the latch pair's split lags the peak. Peak gain and that lag show how late the latch decides.
+.meas tran peak_p min v(first) from=9n to=10.9n
+.meas tran peak_n max v(first) from=13n to=14.9n
+.meas tran peak_p_at min_at v(first) from=9n to=10.9n
+.meas tran peak_n_at max_at v(first) from=13n to=14.9n
+.meas tran split_p_at when v(split)={0.1*vdd} rise=1 td=8.5n
+.meas tran split_n_at when v(split)={-0.1*vdd} fall=1 td=12.5n
+.meas tran gain_peak param='(peak_n-peak_p)/(2*vod)'
+.meas tran peak_lag_ps param='1e12*max(split_p_at-peak_p_at, split_n_at-peak_n_at)'
+
 * core supply over the last two cycles, one decision of each polarity
 .meas tran i_core avg i(vcore) from=8.5n to=16.5n
 .meas tran core_power_uw param='-1e6*vdd*i_core'
