@@ -18,14 +18,19 @@ SIGNS = np.array([[1.0 if word >> unit & 1 else -1.0 for unit in range(UNITS)] f
 INSTANCES = 20000
 SEED = 2026
 
+# batches as large as the model population, and the residual row's limit
+BATCHES = 200
+BATCH_INSTANCES = 200
+RESIDUAL_LIMIT_MV = 1.0
 
-def search(sigma_unit, sigma_latch, sigma_noise, count, instances=INSTANCES, seed=SEED):
+
+def search(sigma_unit, sigma_latch, sigma_noise, count, instances=INSTANCES, seed=SEED, latch_mean=0.0):
     """Residual offset of every instance after the search, and whether it ended resolved."""
     if min(sigma_unit, sigma_latch) < 0 or sigma_noise <= 0 or count < 1:
         raise ValueError("sigmas must be non-negative, the noise positive and the count at least 1")
     generator = np.random.default_rng(seed)
     delta = generator.normal(0.0, sigma_unit, (instances, UNITS))
-    latch = generator.normal(0.0, sigma_latch, (instances, 1))
+    latch = generator.normal(latch_mean, sigma_latch, (instances, 1))
     offsets = delta @ SIGNS.T / 4.0 + latch
     # outp wins a decision when the offset plus the noise is above zero
     share = 0.5 * (1.0 + np.vectorize(math.erf)(offsets / (sigma_noise * math.sqrt(2.0))))
@@ -44,6 +49,26 @@ def summary(sigma_unit, sigma_latch, sigma_noise, count, instances=INSTANCES, se
         "residual_p997_mv": float(np.percentile(np.abs(residual), 99.7)),
         "unresolved_pct": 100.0 * float(np.mean(~resolved)),
         "uncalibrated_sigma_mv": float(np.std(uncalibrated)),
+    }
+
+
+def batches(sigma_unit, sigma_latch, sigma_noise, count, latch_mean=0.0, number=BATCHES,
+            instances=BATCH_INSTANCES, seed=SEED):
+    """Residual sigma (rms about zero, as the model population prints it) and unresolved count of each batch."""
+    if number < 1 or instances < 2:
+        raise ValueError("a batch spread needs at least one batch of two or more instances")
+    residual, resolved, _ = search(sigma_unit, sigma_latch, sigma_noise, count, number * instances, seed, latch_mean)
+    sigmas = np.sqrt(np.mean(residual.reshape(number, instances) ** 2, axis=1))
+    unresolved = np.sum(~resolved.reshape(number, instances), axis=1)
+    return sigmas, unresolved
+
+
+def batch_summary(sigma_unit, sigma_latch, sigma_noise, count, latch_mean=0.0, limit=RESIDUAL_LIMIT_MV, **options):
+    sigmas, unresolved = batches(sigma_unit, sigma_latch, sigma_noise, count, latch_mean, **options)
+    return {
+        "residual_batch_share": float(np.mean(sigmas > limit)),
+        "residual_batch_median_mv": float(np.median(sigmas)),
+        "unresolved_batch_mean": float(np.mean(unresolved)),
     }
 
 

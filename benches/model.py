@@ -7,6 +7,7 @@ import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+import coverage  # noqa: E402
 import delay_overdrive  # noqa: E402
 import latch_offset  # noqa: E402
 import measure  # noqa: E402
@@ -27,6 +28,7 @@ LATCH_STEPS = latch_offset.STEPS[:2]
 PARAMETERS = ("unit_sigma_mv", "latch_offset_sigma_mv", "latch_offset_mean_mv", "noise_sigma_mv",
               "t0_ps", "tau_ps", "vsat_mv")
 POPULATION = ("uncal_sigma_mv", "residual_sigma_mv", "residual_max_mv", "unresolved", "cal_time_us")
+BATCH_FIGURES = ("residual_batch_share", "residual_batch_median_mv", "unresolved_batch_mean")
 
 
 class BenchError(RuntimeError):
@@ -61,6 +63,19 @@ def transistor_parameters(environment):
         "tau_ps": law.tau_ps,
         "vsat_mv": law.vsat_mv,
     }
+
+
+# spread of the residual over populations
+
+def batch_figures(parameters):
+    """The search on the offset equation at the measured sigmas, over 200 batches of 200 instances.
+
+    One fixed population is one draw of the residual, so the share of batches over the row's limit
+    shows how much margin the design has at this corner and sample.
+    """
+    return coverage.batch_summary(parameters["unit_sigma_mv"], parameters["latch_offset_sigma_mv"],
+                                  parameters["noise_sigma_mv"], COUNT,
+                                  latch_mean=-parameters["latch_offset_mean_mv"])
 
 
 # model population
@@ -105,6 +120,11 @@ def main():
         # rounded first, so that a value a hair below zero prints as 0.0000
         print(f"{name} = {round(parameters[name], 4) + 0.0:.4f}")
     sys.stdout.flush()
+
+    batches = batch_figures(parameters)
+    print(f"* offset equation over {coverage.BATCHES} batches of {coverage.BATCH_INSTANCES} at COUNT = {COUNT}")
+    for name in BATCH_FIGURES:
+        print(f"{name} = {batches[name]:.4f}")
 
     figures = population(pathlib.Path(environment["SIGNOFF_DIR"]), parameters)
     print(f"* {INSTANCES} instances at COUNT = {COUNT}, seed {SEED}: " + " ".join(plusargs(parameters)[:7]))

@@ -3,6 +3,7 @@
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
@@ -48,3 +49,36 @@ def test_bad_sigmas_fail():
         coverage.search(4.0, 1.5, 0.0, 64)
     with pytest.raises(ValueError):
         coverage.search(-1.0, 1.5, 1.0, 64)
+
+
+# Batches of 200 against the table of the architecture's revision after the drawn core (200 batches,
+# V_L centred): 1.12 mV median and 65 % over 1 mV at sigma_unit 4, sigma_L 2.5 and sigma_n 0.2 mV;
+# 0.18 mV and none over at 5.5, 2 and 0.5 mV.
+def test_batch_share_matches_the_table():
+    poor = coverage.batch_summary(4.0, 2.5, 0.2, 64)
+    assert 0.5 < poor["residual_batch_share"] < 0.8
+    assert poor["residual_batch_median_mv"] == pytest.approx(1.12, abs=0.12)
+    assert 5.0 < poor["unresolved_batch_mean"] < 12.0
+    good = coverage.batch_summary(5.5, 2.0, 0.5, 64)
+    assert good["residual_batch_share"] < 0.03
+    assert good["residual_batch_median_mv"] == pytest.approx(0.18, abs=0.05)
+
+
+def test_batch_sigma_is_the_rms_of_its_own_instances():
+    sigmas, unresolved = coverage.batches(4.0, 1.5, 0.3, 64, number=3, instances=50)
+    residual, resolved, _ = coverage.search(4.0, 1.5, 0.3, 64, instances=150)
+    assert sigmas == pytest.approx(np.sqrt(np.mean(residual.reshape(3, 50) ** 2, axis=1)), rel=1e-12)
+    assert list(unresolved) == list(np.sum(~resolved.reshape(3, 50), axis=1))
+
+
+def test_a_latch_mean_moves_every_instance():
+    _, _, centred = coverage.search(4.0, 1.5, 0.3, 64, instances=4000)
+    _, _, shifted = coverage.search(4.0, 1.5, 0.3, 64, instances=4000, latch_mean=2.0)
+    assert shifted - centred == pytest.approx(np.full(4000, 2.0), abs=1e-12)
+
+
+def test_an_empty_batch_fails():
+    with pytest.raises(ValueError):
+        coverage.batches(4.0, 1.5, 0.3, 64, number=0)
+    with pytest.raises(ValueError):
+        coverage.batches(4.0, 1.5, 0.3, 64, instances=1)

@@ -179,3 +179,23 @@ def test_plusargs_carry_every_parameter_and_the_model_sign():
     assert float(arguments["latch_mean_mv"]) == -0.3
     assert float(arguments["sigma_unit_mv"]) == 4.0
     assert arguments["instances"] == "200"
+
+
+def test_batch_search_takes_the_measured_sigmas_and_the_model_sign(monkeypatch):
+    parameters = {"unit_sigma_mv": 6.0, "latch_offset_sigma_mv": 2.5, "latch_offset_mean_mv": 0.3,
+                  "noise_sigma_mv": 0.45, "t0_ps": 380.0, "tau_ps": 50.0, "vsat_mv": 30.0}
+    calls = []
+    monkeypatch.setattr(model.coverage, "batch_summary",
+                        lambda *arguments, **options: calls.append((arguments, options)) or {})
+    model.batch_figures(parameters)
+    (arguments, options), = calls
+    assert arguments == (6.0, 2.5, 0.45, model.COUNT)
+    assert options == {"latch_mean": -0.3}
+
+
+def test_batch_share_grows_with_the_latch_stage_sigma():
+    parameters = {"unit_sigma_mv": 4.0, "latch_offset_sigma_mv": 1.0, "latch_offset_mean_mv": 0.0,
+                  "noise_sigma_mv": 0.2}
+    small = model.batch_figures(parameters)
+    large = model.batch_figures(dict(parameters, latch_offset_sigma_mv=3.0))
+    assert small["residual_batch_share"] < 0.05 < large["residual_batch_share"]
