@@ -3,6 +3,7 @@
 
 import os
 import pathlib
+import resource
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -37,6 +38,11 @@ class BenchError(RuntimeError):
 
 # transistor benches
 
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def transistor_parameters(environment):
     folder = pathlib.Path(environment["SIGNOFF_DIR"])
     header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
@@ -46,14 +52,17 @@ def transistor_parameters(environment):
     units, transconductance = unit_mc.unit_currents(folder, header, netlist, level)
     vn = noise.fixture_noise(folder, header, netlist, level, integration_time)
 
+    before = child_seconds()
     points = latch_offset.ramp_passes(environment, LATCH_STEPS)
     latch_sigma, latch_mean = latch_offset.spread(latch_offset.latch_offsets(points))
+    probe_seconds = child_seconds() - before
 
     thresholds, _, law, worst = delay_overdrive.delay_fit(folder, header, netlist)
 
     print(f"* integration {integration_time * 1e12:.1f} ps, dip and din at {level:.4f} V halfway")
     print(f"* delay thresholds {thresholds[0]:+.4f} mV after outn, {thresholds[1]:+.4f} mV after outp")
     print(f"delay_fit_error_ps = {worst:.2f}")
+    print(f"latch_probe_core_s = {probe_seconds:.1f}")
     return {
         "unit_sigma_mv": unit_mc.unit_sigma(units, transconductance) * 1e3,
         "latch_offset_sigma_mv": latch_sigma,
