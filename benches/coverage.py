@@ -78,13 +78,24 @@ def main():
     parser.add_argument("--latch", type=float, nargs="+", required=True, help="latch-stage offset sigmas, mV")
     parser.add_argument("--noise", type=float, nargs="+", required=True, help="input noise sigmas, mV")
     parser.add_argument("--count", type=int, nargs="+", default=[64, 4])
+    parser.add_argument("--batches", action="store_true",
+                        help=f"{BATCHES} batches of {BATCH_INSTANCES} instances in place of one population")
     arguments = parser.parse_args()
-    print("| sigma_unit | sigma_L | sigma_n | COUNT | residual sigma | residual 99.7 % | unresolved |")
+    if arguments.batches:
+        print("| sigma_unit | sigma_L | sigma_n | COUNT | median batch residual | batches over 1 mV | unresolved a batch |")
+    else:
+        print("| sigma_unit | sigma_L | sigma_n | COUNT | residual sigma | residual 99.7 % | unresolved |")
     print("|---|---|---|---|---|---|---|")
     for unit, latch, noise, count in itertools.product(arguments.unit, arguments.latch, arguments.noise, arguments.count):
-        figures = summary(unit, latch, noise, count)
-        print(f"| {unit:.2f} mV | {latch:.2f} mV | {noise:.2f} mV | {count} | {figures['residual_sigma_mv']:.2f} mV "
-              f"| {figures['residual_p997_mv']:.2f} mV | {figures['unresolved_pct']:.2f} % |")
+        point = f"| {unit:.2f} mV | {latch:.2f} mV | {noise:.2f} mV | {count} "
+        if arguments.batches:
+            figures = batch_summary(unit, latch, noise, count)
+            print(point + f"| {figures['residual_batch_median_mv']:.2f} mV | {100 * figures['residual_batch_share']:.1f} % "
+                  f"| {figures['unresolved_batch_mean']:.1f} |")
+        else:
+            figures = summary(unit, latch, noise, count)
+            print(point + f"| {figures['residual_sigma_mv']:.2f} mV | {figures['residual_p997_mv']:.2f} mV "
+                  f"| {figures['unresolved_pct']:.2f} % |")
 
 
 if __name__ == "__main__":
