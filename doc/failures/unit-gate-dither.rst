@@ -166,6 +166,30 @@ resistors, 4 um by 0.25 um units, 4 um and 4.8 um gate switches and 2 um drain s
      - 595, 888, 440, 572
      - 236.6
      - 0.43, 0.52, 0.46, 0.37, 0.48
+   * - f1
+     - 2 / 0.25
+     - 2
+     - 0.8
+     - 30
+     - 583, 872, 427, 576
+     - 229.0
+     - 0.40, 0.49, 0.43, 0.34, 0.46
+   * - f2
+     - 1.6 / 0.25
+     - 2
+     - 0.6
+     - 30
+     - 589, 874, 432, 580
+     - 230.4
+     - 0.42, 0.51, 0.45, 0.36, 0.50
+   * - f3
+     - 1.6 / 0.25
+     - 2
+     - 0.8
+     - 24
+     - 585, 868, 425, 578
+     - 229.3
+     - 0.41, 0.50, 0.45, 0.35, 0.47
    * - e2, adopted
      - 1.6 / 0.25
      - 2
@@ -181,7 +205,8 @@ Adopted core
 Attempt e2 is adopted. It meets the fast and slow_cold floors, the slow floor and the 1.2 mV row at
 every corner, and it stays within 1000 ps everywhere. It misses the typ floor (0.42 against 0.45 mV)
 and the 850 ps line at slow_cold (875 ps). Attempt d1 is the other end of the trade. It holds 839 ps
-but gives only 0.26 mV at fast and 0.32 mV at typ.
+but gives only 0.26 mV at fast and 0.32 mV at typ. Attempts f1 to f3, run after e2, lie on the same
+line and do not improve on it.
 
 The word change settles well inside its row, since the gate RC is far shorter than 2 ns and the shared
 resistors are gone. From ``signoff sim signoff/dapple_trip.toml word_change --corner slow_cold
