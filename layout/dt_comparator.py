@@ -8,13 +8,15 @@ import zlib
 import pya
 
 # device sizes of circuits/dt_comparator.sp, in um
-UNIT_W, UNIT_L, UNIT_FINGERS = 4.0, 0.25, 2
-DRAIN_SWITCH_W = 2.0
-GATE_SWITCH_N_W, GATE_SWITCH_P_W = 4.0, 4.8
+UNIT_W, UNIT_L, UNIT_FINGERS = 2.0, 0.2, 2
+DRAIN_SWITCH_W = 1.0
+GATE_SWITCH_N_W, GATE_SWITCH_P_W = 2.0, 2.4
 INVERTER_N_W, INVERTER_P_W = 0.5, 1.0
 TAIL_W, TAIL_FINGERS = 8.0, 4
 PRECHARGE_W = 1.0
 L_MIN = 0.13
+RG_W, RG_L = 0.5, 10.0
+INPUT_RESISTORS = True
 RESISTOR_W, RESISTOR_L = 0.5, 3.0
 
 # unit placement, top row then bottom row, left to right. Units 0 to 3 take inp in the reset word
@@ -26,7 +28,7 @@ BOTTOM_ROW = (6, 2, 7, 3)
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-    "metal3_pin": (30, 2),
+    "metal2_text": (10, 25), "metal3_pin": (30, 2),
 }
 
 output = globals().get("output", "build/layout/dt_comparator.gds")
@@ -136,13 +138,30 @@ inverter_p = Device("pmos", INVERTER_P_W, L_MIN, 1)
 tail = Device("nmos", TAIL_W, L_MIN, TAIL_FINGERS)
 precharge = Device("pmos", 2 * PRECHARGE_W, L_MIN, 2)
 resistor = layout.create_cell("rppd", "SG13_dev", {"w": um(RESISTOR_W), "l": um(RESISTOR_L)})
+gate_resistor = layout.create_cell("rppd", "SG13_dev", {"w": um(RG_W), "l": um(RG_L)})
+
+
+def resistor_heads(cell):
+    # Metal1 heads, lower one first
+    return sorted((item.shape().dbbox().transformed(item.dtrans())
+                   for item in cell.begin_shapes_rec(layer["metal1"])), key=lambda head: head.bottom)
+
 
 # unit column, in the top row's orientation: y = 0 is the array's centre line
 stack_width = drain_switch.active.width()
 middle = stack_width / 2
 unit_finger = UNIT_W / UNIT_FINGERS
 RAIL = 0.4
-y_unit = 0.85
+
+# The gate resistors stand upright in a band between the centre tie and the units, one in the middle
+# of each column, s below and g above. A longer RG_L only makes the band taller, and a tie row above
+# it keeps the units within the latch-up distance of a substrate tie.
+gate_heads = resistor_heads(gate_resistor)
+y_gate_resistor = 0.23 + 0.4 - gate_resistor.dbbox().bottom
+y_s_head = y_gate_resistor + gate_heads[0].center().y
+y_g_head = y_gate_resistor + gate_heads[-1].center().y
+y_tie_row = y_gate_resistor + gate_resistor.dbbox().top + 0.4 + 0.23
+y_unit = y_tie_row + 0.85
 unit_top = y_unit + unit_finger
 y_switch = unit_top + 0.56
 switch_top = y_switch + DRAIN_SWITCH_W
@@ -154,12 +173,9 @@ y_tie_n = gate_p_top + 0.85
 well_top = y_tie_n + 0.44
 
 # The gap between the gate switches carries the two switch phases on Metal2 lines, one a side of
-# the well edge; the stack's g link therefore climbs to Metal3 in both gate switches.
+# the well edge; the stack's s link therefore climbs to Metal3 in both gate switches.
 y_far = gate_n_top + 0.36
 y_near = y_gate_p - 0.36
-y_a_input = y_gate_p + INVERTER_P_W + 0.32
-g_via_n = y_gate_n + 2.3
-g_via_p = y_gate_p + 0.9
 
 # Metal2 tracks and their nets in the left half. The right half is its mirror image with dip and din,
 # inpr and innr, and a and ab exchanged, so both nets of each pair see the same neighbours. Each pair of
@@ -167,15 +183,20 @@ g_via_p = y_gate_p + 0.9
 tracks = {
     "tail": y_unit + 0.22,
     "switch_low": unit_top + 0.34, "switch_high": switch_top - 0.2,
-    "gate_n_low": y_gate_n + 0.3, "gate_n_high": y_gate_n + 1.3,
-    "gate_p_low": y_a_input + 0.9, "gate_p_high": gate_p_top - 0.3,
+    "gate_n_low": y_gate_n + 0.3, "gate_n_high": gate_n_top - 0.3,
+    "gate_p_low": y_gate_p + 0.3, "gate_p_high": y_gate_p + 0.8,
 }
 track_nets = {"tail": "tail", "switch_low": "dip", "switch_high": "din", "gate_n_low": "inpr",
               "gate_n_high": "innr", "gate_p_low": "innr", "gate_p_high": "inpr"}
 
-if (DRAIN_SWITCH_W < 0.6 or g_via_n + 0.41 > gate_n_top or tracks["gate_p_high"] - tracks["gate_p_low"] < 0.41
-        or INVERTER_N_W > GATE_SWITCH_N_W - 2.0):
-    raise SystemExit("the switch sizes leave no room for the unit column's tracks and vias; redraw the column")
+# s vias between the NMOS switch tracks, and beside a's contact above the PMOS switch tracks
+s_via_n = (tracks["gate_n_low"] + tracks["gate_n_high"]) / 2
+y_a_input = max(y_gate_p + INVERTER_P_W + 0.32, tracks["gate_p_high"] + 0.51)
+s_via_p = y_a_input
+
+if (DRAIN_SWITCH_W < 0.6 or tracks["gate_n_high"] - tracks["gate_n_low"] < 1.02 or s_via_p + 0.145 > gate_p_top
+        or INVERTER_N_W > GATE_SWITCH_N_W - 0.3 or RESISTOR_L > RG_L):
+    raise SystemExit("the switch or resistor sizes leave no room for the unit column's tracks and vias; redraw the column")
 
 # two local inverters beside the stack, supply strip on the left
 x_unit = middle - unit.active.width() / 2
@@ -184,25 +205,28 @@ inverter_pitch = inverter_n.active.width() + 0.21
 cell_left = x_unit - 0.11
 cell_right = x_inverter + inverter_pitch + inverter_n.active.width() + 0.11
 cell_width = cell_right - cell_left
+x_gate_resistor = (cell_left + cell_right) / 2
+gate_head_x = gate_heads[0].center().x
 
 # Trunks beside the array, inner to outer, each with its mirror image on the other side. The inp
 # column holds the input resistor and the port, and the vdd trunk lies between it and clkc to keep
 # the clock edge off the inputs.
+# Dummy resistors at the row ends keep the gate resistors' pitch of one column.
 dummy_right = x_unit + unit.strips[-1].right + 0.34
-array_half = 2 * cell_width - cell_left + dummy_right
+x_dummy_resistor = 2.5 * cell_width
+array_half = max(2 * cell_width - cell_left + dummy_right,
+                 x_dummy_resistor - gate_head_x + gate_resistor.dbbox().right + 0.3)
 trunk_names = ("dip", "tail", "inpr", "inp", "vdd", "clkc", "vss")
 trunk = {name: array_half + 0.6 + 0.5 * index for index, name in enumerate(trunk_names)}
 
-# The input resistor's upper head lies on the line of the inpr track of the top row's NMOS gate
-# switches, and its lower head carries the port, just above the centre tie.
-heads = sorted((item.shape().dbbox().transformed(item.dtrans())
-                for item in resistor.begin_shapes_rec(layer["metal1"])), key=lambda head: head.bottom)
+# The input resistor stands in the top row's gate resistor band, its lower head level with theirs.
+# The lower head carries the port, and the upper one reaches the inpr trunk on Metal2.
+heads = resistor_heads(resistor)
 head_x = heads[0].center().x
-y_resistor = tracks["gate_n_low"] - heads[-1].center().y
+y_resistor = y_gate_resistor
 y_port = y_resistor + heads[0].center().y
+y_input_head = y_resistor + heads[-1].center().y
 tie_half = trunk["inp"] + 0.5
-if y_resistor + resistor.dbbox().bottom < 0.6:
-    raise SystemExit("the input resistor is too long for the space below the gate switch tracks; move it")
 
 # tail below the bottom row, precharge above the top row
 y_tail_top = -well_top - 0.41
@@ -213,7 +237,7 @@ precharge_top = y_precharge + PRECHARGE_W
 edge = max(precharge_top + 1.0, -(y_tie_bottom - 0.5))
 
 
-a_port = {}
+a_port, g_point = {}, {}
 
 
 def unit_column(name, dummy=False, exchanged=False):
@@ -229,18 +253,29 @@ def unit_column(name, dummy=False, exchanged=False):
 
     if dummy:
         # gate, source and drain on vss
-        box(cell, "metal1", middle - 0.08, 0, middle + 0.08, bar_top)
+        box(cell, "metal1", middle - 0.08, y_tie_row, middle + 0.08, bar_top)
         outer = device.strips[-1].right + 0.18
         for strip in device.strips:
             box(cell, "metal1", strip.left, strip.top, strip.right, unit_top + 0.38)
         box(cell, "metal1", device.strips[0].left, unit_top + 0.22, outer + 0.16, unit_top + 0.38)
-        box(cell, "metal1", outer, 0, outer + 0.16, unit_top + 0.38)
+        box(cell, "metal1", outer, y_tie_row, outer + 0.16, unit_top + 0.38)
         return cell
 
     # unit: tail on the outer strips, d on the middle one
     for strip in (device.strips[0], device.strips[-1]):
         via1(cell, strip.center().x, tracks["tail"])
-    via_stack(cell, middle, y_unit - 0.29, vertical=False)
+
+    # gate resistor: g from its upper head over the tie row to the gate bar on Metal2
+    cell.insert(pya.DCellInstArray(gate_resistor.cell_index(),
+                                   pya.DTrans(x_gate_resistor - gate_head_x, y_gate_resistor)))
+    y_bar = y_unit - 0.29
+    via1(cell, middle, y_bar, vertical=False)
+    metal2_pad(cell, middle, y_bar)
+    via1(cell, x_gate_resistor, y_g_head, vertical=False)
+    metal2_pad(cell, x_gate_resistor, y_g_head)
+    box(cell, "metal2", middle, y_bar - 0.1, x_gate_resistor + 0.1, y_bar + 0.1)
+    box(cell, "metal2", x_gate_resistor - 0.1, y_g_head, x_gate_resistor + 0.1, y_bar + 0.1)
+    g_point[name] = x_gate_resistor, y_tie_row
 
     # drain switches: dip | at | d | ab | din
     switch = drain_switch.place(cell, 0, y_switch)
@@ -250,16 +285,20 @@ def unit_column(name, dummy=False, exchanged=False):
     via1(cell, switch.strip_x(2), tracks["switch_high"])
     box(cell, "metal1", middle - 0.08, unit_top, middle + 0.08, y_switch)
 
-    # gate switches: inpr | at | g | ab | innr below, innr | at | g | ab | inpr in the well
+    # gate switches: inpr | at | s | ab | innr below, innr | at | s | ab | inpr in the well
     gate_n = gate_switch_n.place(cell, 0, y_gate_n)
     gate_p = gate_switch_p.place(cell, 0, y_gate_p)
     via1(cell, gate_n.strip_x(0), tracks["gate_n_low"])
     via1(cell, gate_n.strip_x(2), tracks["gate_n_high"])
     via1(cell, gate_p.strip_x(0), tracks["gate_p_low"])
     via1(cell, gate_p.strip_x(2), tracks["gate_p_high"])
-    via_stack(cell, middle, g_via_n)
-    via_stack(cell, middle, g_via_p)
-    box(cell, "metal3", middle - 0.1, y_unit - 0.29 - 0.15, middle + 0.1, g_via_p + 0.15)
+    via_stack(cell, middle, s_via_n)
+    via_stack(cell, middle, s_via_p)
+
+    # s down on Metal3 past the unit to the resistor's lower head
+    via_stack(cell, x_gate_resistor, y_s_head, vertical=False)
+    box(cell, "metal3", middle - 0.1, y_s_head - 0.1, middle + 0.1, s_via_p + 0.15)
+    box(cell, "metal3", middle - 0.1, y_s_head - 0.1, x_gate_resistor + 0.15, y_s_head + 0.1)
 
     # the two phases run in poly through all three switch pairs
     for gate in switch.gates:
@@ -276,7 +315,7 @@ def unit_column(name, dummy=False, exchanged=False):
         gate = lower.gates[0]
         box(cell, "poly", gate.left, lower.active.top, gate.right, upper.active.bottom)
         supply_n, supply_p = lower.strips[0], upper.strips[0]
-        box(cell, "metal1", supply_n.left, 0, supply_n.right, lower.active.bottom)
+        box(cell, "metal1", supply_n.left, y_tie_row, supply_n.right, lower.active.bottom)
         box(cell, "metal1", supply_p.left, upper.active.top, supply_p.right, y_tie_n)
         output = lower.strips[-1]
         box(cell, "metal1", output.left, lower.active.top, output.right, upper.active.bottom)
@@ -338,6 +377,23 @@ def row(name, dummy, hop_high=False):
     for child, where in places:
         cell.insert(pya.DCellInstArray(child.cell_index(), where))
     ports = [where * pya.DPoint(a_port[child.name], 0) for child, where in places[:4]]
+    gates = [where * pya.DPoint(*g_point[child.name]) for child, where in places[:4]]
+
+    # substrate tie row between the gate resistors and the units
+    box(cell, "activ", -array_half, y_tie_row - 0.2, array_half, y_tie_row + 0.2)
+    box(cell, "psd", -array_half - 0.03, y_tie_row - 0.23, array_half + 0.03, y_tie_row + 0.23)
+    tie_contacts(cell, -array_half, array_half, y_tie_row)
+    box(cell, "metal1", -trunk["vss"] - 0.2, y_tie_row - RAIL / 2, trunk["vss"] + 0.2, y_tie_row + RAIL / 2)
+    for side in (-1, 1):
+        via_stack(cell, side * trunk["vss"], y_tie_row)
+
+    # dummy gate resistors, both heads on vss: the lower to the centre tie, the upper to the tie row
+    for side in (-1, 1):
+        x = side * x_dummy_resistor
+        cell.insert(pya.DCellInstArray(gate_resistor.cell_index(), pya.DTrans(x - gate_head_x, y_gate_resistor)))
+        lower, upper = (head.moved(pya.DVector(x - gate_head_x, y_gate_resistor)) for head in (gate_heads[0], gate_heads[-1]))
+        box(cell, "metal1", lower.left, 0, lower.right, lower.top)
+        box(cell, "metal1", upper.left, upper.bottom, upper.right, y_tie_row)
 
     # tail bus straight across, the other pairs cross over at the centre
     end = trunk["tail"] + 0.15
@@ -361,14 +417,14 @@ def row(name, dummy, hop_high=False):
     box(cell, "metal1", -trunk["vdd"] - 0.2, y_tie_n - RAIL / 2, trunk["vdd"] + 0.2, y_tie_n + RAIL / 2)
     for side in (-1, 1):
         via_stack(cell, side * trunk["vdd"], y_tie_n)
-    return cell, [port.x for port in ports]
+    return cell, [port.x for port in ports], gates
 
 
 top = layout.create_cell("dt_comparator")
 dummy_cell = unit_column("dt_comparator_dummy", dummy=True)
 units = unit_column("dt_comparator_unit"), unit_column("dt_comparator_unit_exchanged", exchanged=True)
-upper_row, columns = row("dt_comparator_top", dummy_cell)
-lower_row, _ = row("dt_comparator_bottom", dummy_cell, hop_high=True)
+upper_row, columns, upper_gates = row("dt_comparator_top", dummy_cell)
+lower_row, _, lower_gates = row("dt_comparator_bottom", dummy_cell, hop_high=True)
 top.insert(pya.DCellInstArray(upper_row.cell_index(), pya.DTrans()))
 top.insert(pya.DCellInstArray(lower_row.cell_index(), pya.DTrans(pya.DTrans.M0, 0, 0)))
 
@@ -381,14 +437,18 @@ for side in (-1, 1):
     via_stack(top, side * trunk["vss"], 0)
 
 # Input resistors, mirror images. The port's Metal3 pad reaches down, away from the resistor body,
-# to make up the minimum area.
+# to make up the minimum area. Without them the ports sit on the inpr and innr trunks.
 for side, flip in ((-1, pya.DTrans.R0), (1, pya.DTrans.M90)):
+    if not INPUT_RESISTORS:
+        break
     x = side * trunk["inp"]
     top.insert(pya.DCellInstArray(resistor.cell_index(), pya.DTrans(flip, x + side * head_x, y_resistor)))
-    via1(top, x, tracks["gate_n_low"], vertical=False)
-    box(top, "metal2", side * trunk["inpr"], tracks["gate_n_low"] - 0.1, x + side * 0.15, tracks["gate_n_low"] + 0.1)
+    via1(top, x, y_input_head, vertical=False)
+    box(top, "metal2", side * (trunk["inpr"] - 0.15), y_input_head - 0.1, x + side * 0.15, y_input_head + 0.1)
+    via2(top, side * trunk["inpr"], y_input_head)
     via_stack(top, x, y_port, vertical=False)
     box(top, "metal3", x - 0.1, y_port - 0.6, x + 0.1, y_port + 0.15)
+input_x = trunk["inp"] if INPUT_RESISTORS else trunk["inpr"]
 
 # tail: drains to the tail bus, sources down to the bottom tie, gates to clkc
 device = tail.place(top, -tail.active.width() / 2, y_tail)
@@ -434,7 +494,7 @@ box(top, "nwell", -1.5, well_top - 0.1, 1.5, precharge_top + 0.31)
 # trunks on Metal3, mirrored left and right
 spans = {"dip": (-tracks["switch_low"], dip_top), "inpr": (-tracks["gate_p_high"], tracks["gate_p_high"]),
          "tail": (tail_bottom, tracks["tail"]), "clkc": (clock_bottom, clock_top),
-         "vdd": (-y_tie_n, y_tie_n), "vss": (y_tie_bottom, 0)}
+         "vdd": (-y_tie_n, y_tie_n), "vss": (y_tie_bottom, y_tie_row)}
 for name, (low, high) in spans.items():
     for side in (-1, 1):
         box(top, "metal3", side * trunk[name] - 0.1, low - 0.15, side * trunk[name] + 0.1, high + 0.15)
@@ -455,11 +515,16 @@ for x, upper, lower in zip(columns, TOP_ROW, BOTTOM_ROW):
     label(f"a{lower}", x, -edge + 0.15)
 label("dip", -trunk["dip"], dip_top)
 label("din", trunk["dip"], dip_top)
-label("inp", -trunk["inp"], y_port)
-label("inn", trunk["inp"], y_port)
+label("inp", -input_x, y_port)
+label("inn", input_x, y_port)
 label("clkc", -trunk["clkc"], clock_top)
 label("vdd", -trunk["vdd"], -4.0)
 label("vss", -trunk["vss"], 0)
+
+# unit gates, named for the benches' probes
+for upper, lower, upper_point, lower_point in zip(TOP_ROW, BOTTOM_ROW, upper_gates, lower_gates):
+    top.shapes(layer["metal2_text"]).insert(pya.DText(f"g{upper}", pya.DTrans(upper_point.x, upper_point.y)))
+    top.shapes(layer["metal2_text"]).insert(pya.DText(f"g{lower}", pya.DTrans(lower_point.x, -lower_point.y)))
 
 layout.write(output)
 bbox = top.dbbox()
