@@ -15,8 +15,8 @@ INVERTER_N_W, INVERTER_P_W = 0.5, 1.0
 TAIL_W, TAIL_FINGERS = 8.0, 4
 PRECHARGE_W = 1.0
 L_MIN = 0.13
-RG_W, RG_L = 0.5, 10.0
-INPUT_RESISTORS = True
+RG_W, RG_L = 0.5, 10.0  # xrg0 to xrg7
+INPUT_RESISTORS = True  # xrinp and xrinn, of RESISTOR_W by RESISTOR_L
 RESISTOR_W, RESISTOR_L = 0.5, 3.0
 
 # unit placement, top row then bottom row, left to right. Units 0 to 3 take inp in the reset word
@@ -194,28 +194,36 @@ s_via_n = (tracks["gate_n_low"] + tracks["gate_n_high"]) / 2
 y_a_input = max(y_gate_p + INVERTER_P_W + 0.32, tracks["gate_p_high"] + 0.51)
 s_via_p = y_a_input
 
-if (DRAIN_SWITCH_W < 0.6 or tracks["gate_n_high"] - tracks["gate_n_low"] < 1.02 or s_via_p + 0.145 > gate_p_top
-        or INVERTER_N_W > GATE_SWITCH_N_W - 0.3 or RESISTOR_L > RG_L):
-    raise SystemExit("the switch or resistor sizes leave no room for the unit column's tracks and vias; redraw the column")
+# sizes that this column can be drawn at
+unfit = [reason for reason, broken in (
+    ("units of other than two fingers, which keep d on the middle strip", UNIT_FINGERS != 2),
+    ("drain switches under 0.6 um", DRAIN_SWITCH_W < 0.6),
+    ("NMOS gate switches under 1.62 um", tracks["gate_n_high"] - tracks["gate_n_low"] < 1.02),
+    ("PMOS gate switches too narrow for a's contact and the s via", s_via_p + 0.145 > gate_p_top),
+    ("inverter NMOS within 0.3 um of the NMOS gate switch's width", INVERTER_N_W > GATE_SWITCH_N_W - 0.3),
+    ("input resistors longer than the gate resistors", INPUT_RESISTORS and RESISTOR_L > RG_L)) if broken]
+if unfit:
+    raise RuntimeError("redraw the unit column for " + ", ".join(unfit))
 
 # two local inverters beside the stack, supply strip on the left
 x_unit = middle - unit.active.width() / 2
 x_inverter = max(stack_width, x_unit + unit.active.width()) + 0.21
 inverter_pitch = inverter_n.active.width() + 0.21
-cell_left = x_unit - 0.11
+cell_left = min(x_unit, 0) - 0.11
 cell_right = x_inverter + inverter_pitch + inverter_n.active.width() + 0.11
 cell_width = cell_right - cell_left
 x_gate_resistor = (cell_left + cell_right) / 2
 gate_head_x = gate_heads[0].center().x
 
-# Trunks beside the array, inner to outer, each with its mirror image on the other side. The inp
-# column holds the input resistor and the port, and the vdd trunk lies between it and clkc to keep
-# the clock edge off the inputs.
-# Dummy resistors at the row ends keep the gate resistors' pitch of one column.
+# dummy units and dummy resistors at the row ends, the resistors at the gate resistors' pitch
 dummy_right = x_unit + unit.strips[-1].right + 0.34
 x_dummy_resistor = 2.5 * cell_width
 array_half = max(2 * cell_width - cell_left + dummy_right,
                  x_dummy_resistor - gate_head_x + gate_resistor.dbbox().right + 0.3)
+
+# Trunks beside the array, inner to outer, each with its mirror image on the other side. The inp
+# column holds the input resistor and the port, and the vdd trunk lies between it and clkc to keep
+# the clock edge off the inputs.
 trunk_names = ("dip", "tail", "inpr", "inp", "vdd", "clkc", "vss")
 trunk = {name: array_half + 0.6 + 0.5 * index for index, name in enumerate(trunk_names)}
 
@@ -389,9 +397,9 @@ def row(name, dummy, hop_high=False):
 
     # dummy gate resistors, both heads on vss: the lower to the centre tie, the upper to the tie row
     for side in (-1, 1):
-        x = side * x_dummy_resistor
-        cell.insert(pya.DCellInstArray(gate_resistor.cell_index(), pya.DTrans(x - gate_head_x, y_gate_resistor)))
-        lower, upper = (head.moved(pya.DVector(x - gate_head_x, y_gate_resistor)) for head in (gate_heads[0], gate_heads[-1]))
+        shift = pya.DVector(side * x_dummy_resistor - gate_head_x, y_gate_resistor)
+        cell.insert(pya.DCellInstArray(gate_resistor.cell_index(), pya.DTrans(shift)))
+        lower, upper = (head.moved(shift) for head in (gate_heads[0], gate_heads[-1]))
         box(cell, "metal1", lower.left, 0, lower.right, lower.top)
         box(cell, "metal1", upper.left, upper.bottom, upper.right, y_tie_row)
 
