@@ -26,9 +26,9 @@ xg0pn inpr a0t s0 vss sg13_lv_nmos w=2u l=0.13u      ; gate TG
 xg0pp inpr a0b s0 vdd sg13_lv_pmos w=2.4u l=0.13u    ; channel charge about equal to the NMOS at 0.6 V
 xg0nn innr a0b s0 vss sg13_lv_nmos w=2u l=0.13u
 xg0np innr a0t s0 vdd sg13_lv_pmos w=2.4u l=0.13u
-xrg0 s0 g0 vss rppd w=0.5u l=10u            ; about 5.2 kOhm of body at 260 Ohm/sq
-xu0 d0 g0 tail vss sg13_lv_nmos w=2u l=0.2u       ; W*L of 0.4 um2
-xd0p dip a0t d0 vss sg13_lv_nmos w=1u l=0.13u
+xrg0 s0 g0 vss rppd w=0.5u l=10u            ; 5.28 kOhm by the kit PCell
+xu0 d0 g0 tail vss sg13_lv_nmos w=2u l=0.2u       ; W*L of 0.4 um2, W/L of 10
+xd0p dip a0t d0 vss sg13_lv_nmos w=1u l=0.13u       ; keeps the unit in saturation to a lower dip
 xd0n din a0b d0 vss sg13_lv_nmos w=1u l=0.13u
 
 * unit 1
