@@ -71,6 +71,13 @@ def via_stack(cell, x, y, vertical=True):
     via2(cell, x, y)
 
 
+def flat_via_stack(cell, x, y):
+    # Metal2 pad no taller than a track, and long enough for the minimum area
+    via1(cell, x, y)
+    box(cell, "metal2", x - 0.38, y - 0.1, x + 0.38, y + 0.1)
+    via2(cell, x, y)
+
+
 def poly_contact(cell, x, y, width=0.3):
     box(cell, "poly", x - width / 2, y - 0.15, x + width / 2, y + 0.15)
     box(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
@@ -183,23 +190,23 @@ y_near = y_gate_p - 0.36
 tracks = {
     "tail": y_unit + 0.22,
     "switch_low": unit_top + 0.34, "switch_high": switch_top - 0.2,
-    "gate_n_low": y_gate_n + 0.3, "gate_n_high": gate_n_top - 0.3,
-    "gate_p_low": y_gate_p + 0.3, "gate_p_high": y_gate_p + 0.8,
+    "gate_n_low": y_gate_n + 0.2, "gate_n_high": gate_n_top - 0.2,
+    "gate_p_low": y_gate_p + 0.2, "gate_p_high": y_gate_p + 0.7,
 }
 track_nets = {"tail": "tail", "switch_low": "dip", "switch_high": "din", "gate_n_low": "inpr",
               "gate_n_high": "innr", "gate_p_low": "innr", "gate_p_high": "inpr"}
 
-# s vias between the NMOS switch tracks, and beside a's contact above the PMOS switch tracks
+# s vias between the NMOS switch tracks and above the PMOS switch tracks, a's contact above both
 s_via_n = (tracks["gate_n_low"] + tracks["gate_n_high"]) / 2
+s_via_p = tracks["gate_p_high"] + 0.41
 y_a_input = max(y_gate_p + INVERTER_P_W + 0.32, tracks["gate_p_high"] + 0.51)
-s_via_p = y_a_input
 
 # sizes that this column can be drawn at
 unfit = [reason for reason, broken in (
     ("units of other than two fingers, which keep d on the middle strip", UNIT_FINGERS != 2),
     ("drain switches under 0.6 um", DRAIN_SWITCH_W < 0.6),
-    ("NMOS gate switches under 1.62 um", tracks["gate_n_high"] - tracks["gate_n_low"] < 1.02),
-    ("PMOS gate switches too narrow for a's contact and the s via", s_via_p + 0.145 > gate_p_top),
+    ("NMOS gate switches under 1.22 um", tracks["gate_n_high"] - tracks["gate_n_low"] < 0.82),
+    ("PMOS gate switches under 1.255 um", s_via_p + 0.145 > gate_p_top),
     ("inverter NMOS within 0.3 um of the NMOS gate switch's width", INVERTER_N_W > GATE_SWITCH_N_W - 0.3),
     ("input resistors longer than the gate resistors", INPUT_RESISTORS and RESISTOR_L > RG_L)) if broken]
 if unfit:
@@ -300,8 +307,8 @@ def unit_column(name, dummy=False, exchanged=False):
     via1(cell, gate_n.strip_x(2), tracks["gate_n_high"])
     via1(cell, gate_p.strip_x(0), tracks["gate_p_low"])
     via1(cell, gate_p.strip_x(2), tracks["gate_p_high"])
-    via_stack(cell, middle, s_via_n)
-    via_stack(cell, middle, s_via_p)
+    flat_via_stack(cell, middle, s_via_n)
+    flat_via_stack(cell, middle, s_via_p)
 
     # s down on Metal3 past the unit to the resistor's lower head
     via_stack(cell, x_gate_resistor, y_s_head, vertical=False)

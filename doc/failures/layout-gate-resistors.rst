@@ -18,9 +18,15 @@ sizes that we drew to check that the script only needs new constants.
 * With 1.5 um NMOS gate switches the script's size check stopped it, but klayout -zz takes a SystemExit
   silently and returns 0, so ``make layout`` would have gone on with the GDS of the run before. The
   check now raises a RuntimeError, which KLayout prints before it exits with 1, and names every size
-  that does not fit. The column needs NMOS gate switches of at least 1.62 um, PMOS gate switches with
-  room for a's contact and the s via above their two tracks, and drain switches of at least 0.6 um.
+  that does not fit.
+* That check first asked for NMOS gate switches of at least 1.62 um, because the s via's 0.4 um Metal2
+  pad had to clear both switch tracks. The s vias on both gate switches now have a flat pad (0.76 um by
+  0.2 um) and the tracks run 0.2 um from the switches' edges, so the column takes NMOS gate switches
+  down to 1.22 um and PMOS gate switches down to 1.255 um. Drain switches must still be 0.6 um or wider.
 
 The same script with RG_L of 40 um, no input resistors and two-finger 1.5 um by 0.3 um units passed DRC
-and LVS, and so did RG_L of 5 um with 1.7 um and 2.0 um gate switches and 0.6 um drain switches, each
-against a schematic with those sizes (``signoff run signoff/dt_comparator.toml --only drc,lvs``).
+and LVS, and so did RG_L of 5 um with 1.7 um and 2.0 um gate switches and 0.6 um drain switches, RG_L
+of 20 um with 1.25 um and 1.3 um gate switches and 0.6 um drain switches, and 1.2 um by 0.4 um units
+behind 1 um by 12 um gate resistors. Each ran against a schematic with those sizes (``signoff run
+signoff/dt_comparator.toml --only drc,lvs``), and ``layout/kit_rules.py`` found no broken rule on any
+of them.
