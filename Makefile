@@ -53,7 +53,7 @@ signoff: rtl layout
 CROSSING_BENCHES := delay noise divider switch word_change
 crossings: rtl layout
 	mkdir -p $(BUILD)/crossings
-	cat $(SIGNOFF_CONFIG) benches/crossings.toml.in > $(BUILD)/crossings/crossings.toml
+	{ cat $(SIGNOFF_CONFIG); sed -n '/^\[\[corner\]\]/,/^params/p' signoff/dt_crossings.toml; } > $(BUILD)/crossings/crossings.toml
 	signoff sim $(BUILD)/crossings/crossings.toml $(CROSSING_BENCHES) --corner fast_passives_slow,slow_passives_fast \
 		--out $(BUILD)/crossings/out > $(BUILD)/crossings/summary.txt; status=$$?; cat $(BUILD)/crossings/summary.txt; exit $$status
 
