@@ -12,10 +12,10 @@ UNIT_W, UNIT_L, UNIT_FINGERS = 1.6, 0.25, 2
 DRAIN_SWITCH_W = 0.8
 GATE_SWITCH_N_W, GATE_SWITCH_P_W = 2.0, 2.4
 INVERTER_N_W, INVERTER_P_W = 0.5, 1.0
-TAIL_W, TAIL_FINGERS = 8.0, 4
+TAIL_W, TAIL_FINGERS = 16.0, 8
 PRECHARGE_W = 1.0
 L_MIN = 0.13
-RG_W, RG_L = 0.5, 30.0  # xrg0 to xrg7
+RG_KIND, RG_W, RG_L = "rhigh", 0.5, 4.0  # xrg0 to xrg7
 INPUT_RESISTORS = False  # xrinp and xrinn, of RESISTOR_W by RESISTOR_L
 RESISTOR_W, RESISTOR_L = 0.5, 3.0
 
@@ -145,7 +145,7 @@ inverter_p = Device("pmos", INVERTER_P_W, L_MIN, 1)
 tail = Device("nmos", TAIL_W, L_MIN, TAIL_FINGERS)
 precharge = Device("pmos", 2 * PRECHARGE_W, L_MIN, 2)
 resistor = layout.create_cell("rppd", "SG13_dev", {"w": um(RESISTOR_W), "l": um(RESISTOR_L)})
-gate_resistor = layout.create_cell("rppd", "SG13_dev", {"w": um(RG_W), "l": um(RG_L)})
+gate_resistor = layout.create_cell(RG_KIND, "SG13_dev", {"w": um(RG_W), "l": um(RG_L)})
 
 
 def resistor_heads(cell):
