@@ -160,3 +160,297 @@ reads 1.21 and 2.71 mV at typ and 1.15 and 2.37 mV at fast on the extracted core
 draws, so these are other devices than the figures above. Seed 2 decides the residual row, which it misses
 at every corner. With eight copies a seed the sigma is known to about 25 %, and the spread between the two
 seeds is larger than that, so more seeds are needed before the next sizing is judged.
+
+Tail capacitor
+--------------
+
+The delay bench's gain_commit reads dip - din once the latch pair has split, which is after the first
+stage's differential has peaked and begun to collapse as dip and din both run to ground. So the cores
+above were judged late, and the gain here is judged by the sensitivity instead: the shift of the 50 %
+point per mV of threshold on one latch input, whose inverse is the gain where the latch decides.
+
+We tried a first-stage tail that ends the integration, as dynamic-bias comparators do. The tail switch
+now ends on a capacitor instead of vss, and the integration charges it. As its voltage rises the units'
+current falls, so dip and din stop part way down with their differential held. An NMOS on a local
+inverter of clkc empties the capacitor while clkc is low. The benches that hold the first stage at a
+DC operating point (unit Monte Carlo and the noise fixture) found no unit current with the capacitor
+alone, so a resistor of about 0.45 kOhm to vss sits beside it. It sets the DC current near the one at
+mid-integration (about 250 uA for all units at typical), and with 1.3 pF its time constant is about the
+integration time. The delay bench moved by less than 10 ps with it.
+
+Delay, gain and power are from the delay bench (``signoff sim signoff/dapple_trip.toml delay --schematic
+-j 3``), every row on the schematic, with the latch stage of the present core unless the row says
+otherwise. An ideal capacitor stood in for the MIM capacitor while sizing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail
+     - Delay typ, slow, slow_cold
+     - gain_commit typ, slow
+     - gain_peak typ
+     - peak_lag_ps typ, slow
+     - core_power_uw typ
+   * - To vss (present core)
+     - 526, 827, 844 ps
+     - 2.6, 0.13
+     - 6.8
+     - 148, 286
+     - 208
+   * - 150 fF
+     - 1369, 1305, 1988 ps
+     - 12.3, 10.4
+     - 25.0
+     - -190, -135
+     - 841
+   * - 300 fF
+     - 739, 952, 1062 ps
+     - 12.8, 6.8
+     - 14.5
+     - -119, 97
+     - 428
+   * - 450 fF
+     - 634, 874, 896 ps
+     - 7.7, 5.6
+     - 8.7
+     - 70, 109
+     - 291
+   * - 600 fF
+     - 592, 845, 842 ps
+     - 6.9, 5.2
+     - 8.0
+     - 85, 168
+     - 251
+   * - 800 fF
+     - 565, 831, 818 ps
+     - 6.3, 4.9
+     - 7.7
+     - 90, 191
+     - 233
+   * - 600 fF, latch inputs 8 um, dummies 4 um
+     - 662, 899, 946 ps
+     - 7.3, 5.8
+     - 8.7
+     - 73, 121
+     - 316
+   * - 1 pF, latch inputs 8 um, dummies 4 um
+     - 595, 858, 858 ps
+     - 6.6, 5.2
+     - 7.6
+     - 111, 181
+     - 263
+   * - Same with a latch tail of 32 um
+     - 581, 841, 833 ps
+     - 6.7, 5.3
+     - 7.7
+     - 101, 164
+     - 271
+   * - 1.3 pF with that latch stage, without the resistor
+     - 565, 834, 818 ps
+     - 6.5, 4.7
+     - 7.5
+     - 99, 181
+     - 261
+   * - Same with the resistor, MIM capacitor (tail-capacitor core)
+     - 557, 828, 815 ps
+     - 6.5, 3.4
+     - 7.4
+     - 94, 200
+     - 264
+
+A smaller capacitor holds dip and din higher, where the latch inputs still conduct and fight the
+cross-coupled PMOS, so the latch stage decides late and draws current until the next precharge. A
+negative lag means that the latch pair split before the differential had stopped growing.
+
+Sensitivities
+~~~~~~~~~~~~~
+
+The sensitivities were read with plain ngspice on the kit's corner libraries, nominal models, in a copy
+of the probe's core: one reference copy and one copy for each term, word 00001111 only, the 50 % point
+found to about 0.03 mV in two passes. A threshold term is a 10 mV source in series with the gate (5 mV
+on the cross-coupled PMOS except in the first run, to stay on the ramp), a length term adds 2 nm, and
+the input resistor term makes its length 1 % longer in the first run (present core, typ) and 10 % in
+the others. The share of
+sigma_L is the sensitivity times the device's sigma from the kit's mismatch section, times √2 for a
+pair, and times √8 for the gate switches that conduct in one word. The sigmas taken are 3.56 mV for a 6
+um by 0.2 um input, 3.08 mV at 8 um, 0.88 mV for a cross-coupled PMOS, 2 nm of length, 5.4 mV for a gate
+switch NMOS, 2.8 mV for a gate switch PMOS and 2.5 % for an input resistor (sheet, width and length
+terms of the kit's rppd).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Present core, typ
+     - Present core, slow
+     - Adopted, typ
+     - Adopted, slow
+   * - Latch input threshold
+     - 0.212 mV/mV (1.07 mV)
+     - 0.247 mV/mV (1.25 mV)
+     - 0.192 mV/mV (0.84 mV)
+     - 0.240 mV/mV (1.04 mV)
+   * - Latch input length
+     - 0.110 mV/nm (0.31 mV)
+     - 0.133 mV/nm (0.38 mV)
+     - 0.120 mV/nm (0.34 mV)
+     - 0.120 mV/nm (0.34 mV)
+   * - Cross-coupled PMOS threshold
+     - 0.418 mV/mV (0.52 mV)
+     - 0.542 mV/mV (0.67 mV)
+     - 0.295 mV/mV (0.37 mV)
+     - 0.405 mV/mV (0.50 mV)
+   * - Cross-coupled PMOS length
+     - 0.340 mV/nm (0.96 mV)
+     - 0.409 mV/nm (1.16 mV)
+     - 0.224 mV/nm (0.63 mV)
+     - 0.292 mV/nm (0.83 mV)
+   * - Cross-coupled NMOS threshold
+     - 0.034 mV/mV (0.21 mV)
+     - 0.061 mV/mV (0.38 mV)
+     - 0.011 mV/mV (0.07 mV)
+     - 0.021 mV/mV (0.13 mV)
+   * - Neutralising dummy threshold
+     - 0.002 mV/mV (0.01 mV)
+     - 0.003 mV/mV (0.02 mV)
+     - 0.003 mV/mV (0.02 mV)
+     - 0.003 mV/mV (0.02 mV)
+   * - Gate switch NMOS threshold
+     - 0.012 mV/mV (0.18 mV)
+     - 0.018 mV/mV (0.28 mV)
+     - 0.008 mV/mV (0.12 mV)
+     - 0.016 mV/mV (0.24 mV)
+   * - Gate switch PMOS threshold
+     - 0.006 mV/mV (0.05 mV)
+     - 0.016 mV/mV (0.12 mV)
+     - 0.003 mV/mV (0.02 mV)
+     - 0.013 mV/mV (0.10 mV)
+   * - Input resistor
+     - 0.02 mV/% at the resolution (0.07 mV)
+     - 0.010 mV/% (0.04 mV)
+     - 0.034 mV/% (0.12 mV)
+     - 0.003 mV/% (0.01 mV)
+   * - Estimate of sigma_L, root sum of squares
+     - 1.59 mV
+     - 1.93 mV
+     - 1.18 mV
+     - 1.49 mV
+   * - Gain where the latch decides, the inverse of the input term
+     - 4.7
+     - 4.0
+     - 5.2
+     - 4.2
+
+The figure in parentheses is the term's share of sigma_L. The 1 % change on the resistor in the first
+run is at the resolution, and the 10 % one resolves it. The estimates leave out the mobility and width
+terms, and the probe read about 1.1 to 1.2 times them on earlier cores and on the adopted one.
+
+The capacitor alone, at 600 fF with the present latch stage, lowered the input term at typical from 0.21
+to 0.19 mV per mV (a gain of 4.7 to 5.4) and the PMOS length term from 0.34 to 0.25 mV per nm, and at
+slow from 0.25 to 0.23 and from 0.41 to 0.30. With 8 um inputs at 600 fF the typical terms fell further,
+to 0.17 mV per mV on the inputs and 0.24 mV per mV and 0.18 mV per nm on the PMOS, because the wider
+inputs hold lp and ln low for longer and the PMOS current counts for less of the decision. That core was
+946 ps at slow_cold, and the 32 um latch tail and the 1.3 pF that pay the delay back gave part of it up.
+So the gain where the latch decides rose only from 4.7 to 5.2 at typical and from 4.0 to 4.2 at slow,
+and most of the gain in sigma_L came from the input area and the PMOS weights. The gate switches and the
+input resistors stay at 0.25 mV of sigma_L or less.
+
+Figures of the tail-capacitor core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tail-capacitor core has 8 um by 0.2 um latch inputs, dummies of 4 um, a latch tail of 32 um in four
+fingers, and a tail capacitor of 1.3 pF (MIM, 29.4 um square) with a 0.45 kOhm rppd beside it. Its model
+bench figures are on the schematic, from ``signoff sim signoff/dapple_trip.toml model --corner typ
+--schematic -j 3`` and the same at slow (and at fast with -j 2), 16 copies a sample in the probe. The
+mismatch draws differ from those of the cores above, because the new devices change the fixed-seed
+sequence.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sample
+     - sigma_L
+     - Mean V_L
+     - sigma_unit
+     - Noise
+     - Residual sigma
+     - Unresolved
+   * - typ, nominal
+     - 
+     - 0.00 mV
+     - 
+     - 0.25 mV
+     - 
+     - 0
+   * - typ, 1
+     - 1.15 mV
+     - 0.23 mV
+     - 4.31 mV
+     - 0.26 mV
+     - 0.19 mV
+     - 1
+   * - typ, 2
+     - 1.67 mV
+     - 0.05 mV
+     - 3.91 mV
+     - 0.28 mV
+     - 0.40 mV
+     - 2
+   * - slow, 1
+     - 1.48 mV
+     - 0.43 mV
+     - 4.31 mV
+     - 0.32 mV
+     - 0.20 mV
+     - 1
+   * - slow, 2
+     - 1.96 mV
+     - 0.05 mV
+     - 3.91 mV
+     - 0.34 mV
+     - 0.48 mV
+     - 2
+   * - fast, 1
+     - 1.06 mV
+     - 0.18 mV
+     - 4.32 mV
+     - 0.22 mV
+     - 0.19 mV
+     - 1
+   * - fast, 2
+     - 1.60 mV
+     - 0.00 mV
+     - 3.91 mV
+     - 0.23 mV
+     - 0.64 mV
+     - 3
+
+Pooled over the two samples, sigma_L reads 1.43 mV at typ, 1.74 mV at slow and 1.36 mV at fast, against
+2.1, 2.7 and 1.9 mV on the extracted present core, whose schematic read 1.83 and 2.01 mV at typ with
+eight copies. The noise bench (``signoff sim signoff/dapple_trip.toml noise --corner fast,slow_cold
+--schematic -j 1``) reads 0.216 mV at fast and 0.296 mV at slow_cold, against 0.194 and 0.276 mV for the
+present core's schematic, so no dither was traded away. The delay bench's fast crossing at 125 C and
+1.08 V is 569 ps.
+
+Why the tail capacitor was not adopted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This core was sized on the schematic of the 4 um units, while the first stage moved to 1.6 um by 0.25 um
+units with a resistor on each gate (failure note "Unit gate dither against the slow_cold delay"). We did
+not carry it over, for four reasons:
+
+- The 1.3 pF MIM plate is about 860 um², more than the whole drawn core (1127 um²), and it was sized for
+  units that carry 2.5 times the new units' current.
+- The 0.45 kOhm resistor beside it is there for the benches that hold the first stage at a DC point, not
+  for the circuit. Those benches would then read sigma_unit and the noise at one chosen current.
+- The core draws 264 uW at typ in the delay bench, and the power row (300 uW) holds the whole channel.
+- The latch stage of this core does not help without the capacitor. In the extracted netlist of the new
+  first stage (clkc driver doubled, 16 um tail), plain ngspice at slow_cold with the delay bench's deck,
+  the 8 um inputs, 4 um dummies and 32 um latch tail took the delay from 978 to 1032 ps and the core's
+  power from 245 to 303 uW.
+
+The latch stage therefore stays as it was, and its offset is judged on the new first stage. The
+sensitivities above show what is left: the latch inputs' threshold and the cross-coupled PMOS's length,
+and a gain where the latch decides of 4 to 5. On the new first stage the delay bench's gain_commit reads
+about 6 at typ and fast and 3.2 at slow (extracted core), and the model bench's figures in the datasheet
+give sigma_L by corner. The row stays open while it misses.

@@ -202,7 +202,8 @@ resistors, 4 um by 0.25 um units, 4 um and 4.8 um gate switches and 2 um drain s
 Adopted core
 ------------
 
-Attempt e2 is adopted. It meets the fast and slow_cold floors, the slow floor and the 1.2 mV row at
+Attempt e2 was adopted on the schematic, and the drawn core later took rhigh for its rppd (section
+"Drawn and extracted"). On the schematic it meets the fast and slow_cold floors, the slow floor and the 1.2 mV row at
 every corner, and it stays within 1000 ps everywhere. It misses the typ floor (0.42 against 0.45 mV)
 and the 850 ps line at slow_cold (875 ps). Attempt d1 is the other end of the trade. It holds 839 ps
 but gives only 0.26 mV at fast and 0.32 mV at typ. Attempts f1 to f3, run after e2, lie on the same
@@ -299,15 +300,98 @@ The residual row holds with margin at both corners and samples, and sigma_unit s
 one instance is left unresolved in three of the four runs. The uncalibrated offset sigma is 4.9 to
 5.2 mV.
 
+Drawn and extracted
+-------------------
+
+Drawn as attempt e2, with two rows of 30 um rppd bands, the core grew from 41 um to 92 um tall. The
+extraction then put 56 fF of wiring on the tail, 56 fF on clkc and 24 fF on each of dip and din (21,
+24 and 12.5 fF on the core before), and the delay bench read 1091 ps at slow_cold and 733 ps at typ, with
+the core drawing 330 uW at typ (``signoff sim signoff/dapple_trip.toml delay noise --corner
+typ,slow,slow_cold,fast -j 3``, extracted).
+
+The gate resistors are now rhigh (about 1360 Ohm a square), whose band is a few um tall, and the core is
+back to about 40 um. To find what the rest of the extraction's slowdown came from, we removed the
+wiring capacitors of one group of nets at a time from the extracted netlist of the first rhigh core
+(0.5 um by 4.2 um) and ran the delay bench's deck at slow_cold with plain ngspice. The changes in the
+last three rows were made in the same netlist before they went into the schematic and the layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted netlist at slow_cold
+     - Delay (ps)
+     - Core power (uW)
+   * - as extracted
+     - 1027
+     - 253
+   * - without the wiring on dip and din
+     - 929
+     - 212
+   * - without the wiring on clkc
+     - 962
+     - 221
+   * - without the wiring on the tail
+     - 972
+     - 230
+   * - without the wiring on inp and inn, or on the gates
+     - 1018, 1024
+     - 249, 252
+   * - without any wiring
+     - 876
+     - 189
+   * - clkc driver twice as wide
+     - 988
+     - 247
+   * - and a 16 um tail switch
+     - 978
+     - 245
+   * - and units of 2 um by 0.2 um
+     - 993
+     - 255
+   * - 16 um tail with the rhigh 3.4 um long
+     - 966
+     - 241
+
+The small units carry 40 % of the old units' current, so the same wiring on dip and din costs them
+2.5 times the time. The adopted core has the clkc driver doubled in ``dt_clock_buffer``, a 16 um tail in
+eight fingers, and rhigh gate resistors of 0.5 um by 4 um (13 kOhm at typ, 11 kOhm at fast and 19 kOhm
+at slow_cold, where rhigh's negative temperature coefficient lengthens the gate's time constant). The
+resistor length sets the trade between the fast corner's dither and the slow_cold delay on the
+extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rhigh length
+     - Delay slow_cold (ps)
+     - Noise fast (mV)
+     - Noise slow_cold (mV)
+     - Noise typ (mV)
+   * - 3.8 um
+     - 974
+     - 0.348
+     - 0.452
+     - 0.399
+   * - 4.0 um (adopted)
+     - 978
+     - 0.352
+     - 0.453
+     - not run
+
+Both are from ``signoff sim signoff/dapple_trip.toml delay noise`` on the extracted core. The 3.8 um core
+misses the fast floor (0.35 mV) and the 4 um core meets it by 0.002 mV. Neither meets the 950 ps line
+at slow_cold that the drawn latch stage needs, nor the typ floor (0.45 mV). The figures of the adopted
+core at every corner are in the datasheet, from the run it names.
+
 Still open
 ----------
 
 - The typ noise floor and the 850 ps slow_cold line are not met together by any size tried. The slow
   integration comes from the gate's coupling to the tail and the drain, so the lever is outside this
   block's sizes, for example a smaller tail swing at the clkc edge or the latch stage's own speed.
-- The layout (``layout/dt_comparator.py``) still draws the shared input resistors and the old units,
-  so every figure here is from the schematic. The extracted core adds about 50 ps, which puts the
-  slow_cold delay near 925 ps against the 950 ps budget.
+- The extracted slow_cold delay (978 ps) is over the 950 ps line, and the integration line at slow_cold
+  (250 ps) is missed by the extracted core (329 ps with the 3.8 um rhigh), because the gate behind its
+  resistor follows the tail's fall. Most of the rest is the drawn dip and din wiring.
 - One instance of 200 is left unresolved at typ sample 1 and at fast with both samples, and the
   latch-stage sigma reads 1.66 to 2.01 mV against its 1.5 mV row.
 - The model bench was not run at slow and slow_cold, and the ``paths``, ``agree``, ``dither`` and
