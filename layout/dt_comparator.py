@@ -28,6 +28,7 @@ BOTTOM_ROW = (6, 2, 7, 3)
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+    "via3": (49, 0), "metal4": (50, 0),
     "metal2_text": (10, 25), "metal3_pin": (30, 2),
 }
 
@@ -69,6 +70,14 @@ def via_stack(cell, x, y, vertical=True):
     via1(cell, x, y, vertical)
     metal2_pad(cell, x, y)
     via2(cell, x, y)
+
+
+def metal4_stack(cell, x, y):
+    # Metal2 to Metal4, pads of 0.3 um by 0.5 um to clear the s line on Metal3
+    for name in ("metal2", "metal3"):
+        box(cell, name, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+    box(cell, "via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, "via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 def flat_via_stack(cell, x, y):
@@ -170,7 +179,9 @@ y_g_head = y_gate_resistor + gate_heads[-1].center().y
 y_tie_row = y_gate_resistor + gate_resistor.dbbox().top + 0.4 + 0.23
 y_unit = y_tie_row + 0.85
 unit_top = y_unit + unit_finger
-y_switch = unit_top + 0.56
+# The drain switch stands 1 um higher than the units need, which leaves room for a vss shield between
+# the tail track and the dip and din track.
+y_switch = unit_top + 1.56
 switch_top = y_switch + DRAIN_SWITCH_W
 y_gate_n = switch_top + 0.30
 gate_n_top = y_gate_n + GATE_SWITCH_N_W
@@ -184,13 +195,14 @@ well_top = y_tie_n + 0.44
 y_far = gate_n_top + 0.36
 y_near = y_gate_p - 0.36
 
-# Metal2 tracks and their nets in the left half. The right half is its mirror image with dip and din,
-# inpr and innr, and a and ab exchanged, so both nets of each pair see the same neighbours. Each pair of
-# tracks crosses over at the centre.
+# Tracks and their nets in the left half, on Metal2 except switch_high on Metal4. The right half is its
+# mirror image with dip and din, inpr and innr, and a and ab exchanged, so both nets of each pair see the
+# same neighbours. Each pair of tracks crosses over at the centre. The inpr track of the NMOS gate
+# switches starts 0.5 um into the switch to keep it off the drain switches' Metal4 track.
 tracks = {
     "tail": y_unit + 0.22,
-    "switch_low": unit_top + 0.34, "switch_high": switch_top - 0.2,
-    "gate_n_low": y_gate_n + 0.2, "gate_n_high": gate_n_top - 0.2,
+    "switch_low": y_switch - 0.4, "switch_high": switch_top - 0.2,
+    "gate_n_low": y_gate_n + 0.5, "gate_n_high": gate_n_top - 0.2,
     "gate_p_low": y_gate_p + 0.2, "gate_p_high": y_gate_p + 0.7,
 }
 track_nets = {"tail": "tail", "switch_low": "dip", "switch_high": "din", "gate_n_low": "inpr",
@@ -205,7 +217,7 @@ y_a_input = max(y_gate_p + INVERTER_P_W + 0.32, tracks["gate_p_high"] + 0.51)
 unfit = [reason for reason, broken in (
     ("units of other than two fingers, which keep d on the middle strip", UNIT_FINGERS != 2),
     ("drain switches under 0.6 um", DRAIN_SWITCH_W < 0.6),
-    ("NMOS gate switches under 1.22 um", tracks["gate_n_high"] - tracks["gate_n_low"] < 0.82),
+    ("NMOS gate switches under 1.52 um", tracks["gate_n_high"] - tracks["gate_n_low"] < 0.82),
     ("PMOS gate switches under 1.255 um", s_via_p + 0.145 > gate_p_top),
     ("inverter NMOS within 0.3 um of the NMOS gate switch's width", INVERTER_N_W > GATE_SWITCH_N_W - 0.3),
     ("input resistors longer than the gate resistors", INPUT_RESISTORS and RESISTOR_L > RG_L)) if broken]
@@ -229,10 +241,11 @@ array_half = max(2 * cell_width - cell_left + dummy_right,
                  x_dummy_resistor - gate_head_x + gate_resistor.dbbox().right + 0.3)
 
 # Trunks beside the array, inner to outer, each with its mirror image on the other side. The inp
-# column holds the input resistor and the port, and the vdd trunk lies between it and clkc to keep
-# the clock edge off the inputs.
-trunk_names = ("dip", "tail", "inpr", "inp", "vdd", "clkc", "vss")
-trunk = {name: array_half + 0.6 + 0.5 * index for index, name in enumerate(trunk_names)}
+# column is drawn only with the input resistors and holds the resistor and the port, and the vdd trunk
+# lies between the inputs and clkc to keep the clock edge off them. The dip trunk keeps a free track
+# between itself and tail.
+trunk_names = ("dip", "tail", "inpr") + (("inp",) if INPUT_RESISTORS else ()) + ("vdd", "clkc", "vss")
+trunk = {name: array_half + 0.6 + 0.5 * index + 0.5 * (index > 0) for index, name in enumerate(trunk_names)}
 
 # The input resistor stands in the top row's gate resistor band, its lower head level with theirs.
 # The lower head carries the port, and the upper one reaches the inpr trunk on Metal2.
@@ -241,7 +254,7 @@ head_x = heads[0].center().x
 y_resistor = y_gate_resistor
 y_port = y_resistor + heads[0].center().y
 y_input_head = y_resistor + heads[-1].center().y
-tie_half = trunk["inp"] + 0.5
+tie_half = trunk["inp" if INPUT_RESISTORS else "inpr"] + 0.5
 
 # tail below the bottom row, precharge above the top row
 y_tail_top = -well_top - 0.41
@@ -294,10 +307,12 @@ def unit_column(name, dummy=False, exchanged=False):
 
     # drain switches: dip | at | d | ab | din
     switch = drain_switch.place(cell, 0, y_switch)
-    # the low track runs below the switch, well away from the high one, to keep dip and din apart
+    # The low track runs below the switch and the high one climbs to Metal4, which keeps dip and din
+    # apart.
     via1(cell, switch.strip_x(0), tracks["switch_low"])
     box(cell, "metal1", switch.strips[0].left, tracks["switch_low"], switch.strips[0].right, y_switch)
     via1(cell, switch.strip_x(2), tracks["switch_high"])
+    metal4_stack(cell, switch.strip_x(2), tracks["switch_high"])
     box(cell, "metal1", middle - 0.08, unit_top, middle + 0.08, y_switch)
 
     # gate switches: inpr | at | s | ab | innr below, innr | at | s | ab | inpr in the well
@@ -366,20 +381,36 @@ def unit_column(name, dummy=False, exchanged=False):
     return cell
 
 
-def crossover(cell, hop, other, end):
+def crossover(cell, hop, other, hop_end, other_end):
     # The net on track hop in the left half climbs to Metal3 and crosses to track other in the right
-    # half, over the other net's Metal2 step at the centre. The two rows hop opposite nets, so dip and
-    # din each carry one Metal3 crossing.
-    box(cell, "metal2", -end, hop - 0.1, -0.355, hop + 0.1)
+    # half, over the other net's Metal2 step at the centre. The two rows hop opposite nets, so both nets
+    # of each pair carry one Metal3 crossing.
+    box(cell, "metal2", -hop_end, hop - 0.1, -0.355, hop + 0.1)
     via2(cell, -0.5, hop)
     box(cell, "metal3", -0.645, hop - 0.1, 0.1, hop + 0.1)
     box(cell, "metal3", -0.1, min(hop, other) - 0.1, 0.1, max(hop, other) + 0.1)
     box(cell, "metal3", -0.1, other - 0.1, 0.645, other + 0.1)
     via2(cell, 0.5, other)
-    box(cell, "metal2", 0.355, other - 0.1, end, other + 0.1)
-    box(cell, "metal2", -end, other - 0.1, 0.1, other + 0.1)
+    box(cell, "metal2", 0.355, other - 0.1, other_end, other + 0.1)
+    box(cell, "metal2", -other_end, other - 0.1, 0.1, other + 0.1)
     box(cell, "metal2", -0.1, min(hop, other) - 0.1, 0.1, max(hop, other) + 0.1)
-    box(cell, "metal2", -0.1, hop - 0.1, end, hop + 0.1)
+    box(cell, "metal2", -0.1, hop - 0.1, hop_end, hop + 0.1)
+
+
+def metal4_crossover(cell, low, high, low_end, high_end, side):
+    # The high track is on Metal4, so each net takes Metal2 in one half and Metal4 in the other. The
+    # net that climbs does it at side * 0.3 and the other drops to Metal2 at side * 0.8 and steps down
+    # at -side * 0.3. The rows take opposite sides, so dip and din each climb once.
+    inner, outer = side * 0.3, side * 0.8
+    box(cell, "metal2", side * low_end, low - 0.1, inner - side * 0.15, low + 0.1)
+    metal4_stack(cell, inner, low)
+    box(cell, "metal4", inner - 0.1, low - 0.25, inner + 0.1, high + 0.1)
+    box(cell, "metal4", inner + side * 0.1, high - 0.1, -side * high_end, high + 0.1)
+    box(cell, "metal4", side * high_end, high - 0.1, outer - side * 0.15, high + 0.1)
+    metal4_stack(cell, outer, high)
+    box(cell, "metal2", outer, high - 0.1, -inner - side * 0.1, high + 0.1)
+    box(cell, "metal2", -inner - 0.1, low - 0.1, -inner + 0.1, high + 0.1)
+    box(cell, "metal2", -inner + side * 0.1, low - 0.1, -side * low_end, low + 0.1)
 
 
 def row(name, dummy, hop_high=False):
@@ -415,14 +446,29 @@ def row(name, dummy, hop_high=False):
     box(cell, "metal2", -end, tracks["tail"] - 0.1, end, tracks["tail"] + 0.1)
     for side in (-1, 1):
         via2(cell, side * trunk["tail"], tracks["tail"])
-    for low, high, outer in (("switch_low", "switch_high", "dip"), ("gate_n_low", "gate_n_high", "inpr"),
-                             ("gate_p_low", "gate_p_high", "inpr")):
+    # tracks that meet no trunk stop at the outer unit
+    outer_column = cell_right + cell_width
+    high_end = outer_column - drain_switch.strips[-1].center().x + 0.15
+    short_end = outer_column - min(gate_switch_n.strips[0].center().x, gate_switch_p.strips[0].center().x) + 0.15
+    metal4_crossover(cell, tracks["switch_low"], tracks["switch_high"], trunk["dip"] + 0.15, high_end,
+                     1 if hop_high else -1)
+    for side in (-1, 1):
+        via2(cell, side * trunk["dip"], tracks["switch_low"])
+    for low, high, outer in (("gate_n_low", "gate_n_high", "inpr"), ("gate_p_low", "gate_p_high", "inpr")):
         hop, other = (high, low) if hop_high else (low, high)
-        crossover(cell, tracks[hop], tracks[other], trunk[outer] + 0.15)
+        hop_end, other_end = (trunk[outer] + 0.15 if track_nets[slot] in trunk else short_end for slot in (hop, other))
+        crossover(cell, tracks[hop], tracks[other], hop_end, other_end)
         for slot in (low, high):
             if track_nets[slot] in trunk:
                 via2(cell, -trunk[track_nets[slot]], tracks[slot])
                 via2(cell, trunk[track_nets[slot]], tracks[slot])
+
+    # vss shield between the tail and dip tracks, tied to the dummies' top bars
+    y_shield = unit_top + 0.3
+    x_shield = 2 * cell_width - cell_left + middle
+    box(cell, "metal2", -x_shield - 0.15, y_shield - 0.1, x_shield + 0.15, y_shield + 0.1)
+    for side in (-1, 1):
+        via1(cell, side * x_shield, y_shield, vertical=False)
 
     # well, p+ implant over the PMOS, well tie
     box(cell, "nwell", -array_half, y_gate_p - 0.31, array_half, well_top)

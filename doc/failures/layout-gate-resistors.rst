@@ -30,3 +30,45 @@ of 20 um with 1.25 um and 1.3 um gate switches and 0.6 um drain switches, and 1.
 behind 1 um by 12 um gate resistors. Each ran against a schematic with those sizes (``signoff run
 signoff/dt_comparator.toml --only drc,lvs``), and ``layout/kit_rules.py`` found no broken rule on any
 of them.
+
+Coupling on dip and din
+-----------------------
+
+The capacitance-only extraction of the drawn core showed that the dip and din wiring set much of the
+latch stage's input-referred offset. The two drain switch tracks ran side by side on Metal2 across
+both rows, with the tail track below them and the NMOS gate switches' inpr and innr track above them,
+and the dip and din trunks ran beside the tail trunk at 0.3 um over most of their length.
+
+The high drain switch track is now on Metal4, so in each half one of the pair is on Metal2 and the
+other on Metal4. A stack of 0.3 um by 0.5 um pads takes each unit's din (or dip) strip up to it, and
+the crossover at the centre climbs the Metal2 net to Metal4 and drops the Metal4 net to Metal2, on
+opposite sides in the two rows. The Metal4 track stops at the outer unit, and so do the gate switch
+tracks that meet no trunk. The drain switch stands 1 um higher, and a vss shield on Metal2, tied to
+the dummies' top bars, runs between the tail track and the low track. The dip trunk keeps a free
+track between itself and the tail trunk, and the slot of the inp column, which is empty without the
+input resistors, is no longer kept, so the width
+stays 28.20 um while the height grows from 40.38 um to 42.38 um. The inpr track of the NMOS gate
+switches starts 0.5 um into the switch, so the script now takes NMOS gate switches down to 1.52 um.
+
+The couplings below are the sums of the ``Cw`` lines of ``signoff extract signoff/dt_comparator.toml
+dt_comparator`` (extracted, capacitance only), before and after the change. The totals are the sums
+of all ``Cw`` lines on each net.
+
+==================  ========  ========
+Coupling            Before    After
+==================  ========  ========
+dip to din          3.41 fF   0.68 fF
+dip to tail         3.86 fF   1.09 fF
+dip to inn          1.94 fF   0.19 fF
+dip to inp          0.70 fF   1.12 fF
+dip to clkc         0.83 fF   0.83 fF
+dip to vss          2.14 fF   4.04 fF
+total on dip        14.99 fF  10.55 fF
+==================  ========  ========
+
+The figures of din are the mirror images (din to tail, din to inp, and so on) and agree with those
+of dip to 0.01 fF. Note that dip to inp, the coupling to the same side's input, grew from 0.70 fF to
+1.12 fF, and we have not yet traced which wiring carries it. The integration row of
+``signoff run signoff/dt_comparator.toml`` (extracted, slow_cold) went from 331.4 ps to 323.0 ps, still
+above its 250 ps line. DRC and LVS pass, ``make kit-rules`` reports no broken rule, and the fault
+``tests/faults/exchanged_half_contacts.patch`` is still caught by LVS.
