@@ -25,7 +25,7 @@ xg0pn inp a0t gs0 vss sg13_lv_nmos w=2u l=0.13u      ; 1 um held the gate too lo
 xg0pp inp a0b gs0 vdd sg13_lv_pmos w=2.4u l=0.13u    ; channel charge about equal to the NMOS at 0.6 V
 xg0nn inn a0b gs0 vss sg13_lv_nmos w=2u l=0.13u
 xg0np inn a0t gs0 vdd sg13_lv_pmos w=2.4u l=0.13u
-xrg0 gs0 g0 vss rhigh w=0.5u l=4.0u    ; 13 kOhm (11 to 19 over the corners), an RC near the integration time; a 30 um rppd doubled the drawn core's height and its tail and clock wiring
+xrg0 gs0 g0 vss rhigh w=0.5u l=4.2u    ; 14 kOhm (12 to 20 over the corners), an RC near the integration time; a 30 um rppd doubled the drawn core's height and its tail and clock wiring
 xu0 d0 g0 tail vss sg13_lv_nmos w=1.6u l=0.25u     ; 0.4 um2 gives about 6 mV, a wider span of words
 xd0p dip a0t d0 vss sg13_lv_nmos w=0.8u l=0.13u    ; half the unit width, less load on dip and din
 xd0n din a0b d0 vss sg13_lv_nmos w=0.8u l=0.13u
@@ -39,7 +39,7 @@ xg1pn inp a1t gs1 vss sg13_lv_nmos w=2u l=0.13u
 xg1pp inp a1b gs1 vdd sg13_lv_pmos w=2.4u l=0.13u
 xg1nn inn a1b gs1 vss sg13_lv_nmos w=2u l=0.13u
 xg1np inn a1t gs1 vdd sg13_lv_pmos w=2.4u l=0.13u
-xrg1 gs1 g1 vss rhigh w=0.5u l=4.0u
+xrg1 gs1 g1 vss rhigh w=0.5u l=4.2u
 xu1 d1 g1 tail vss sg13_lv_nmos w=1.6u l=0.25u
 xd1p dip a1t d1 vss sg13_lv_nmos w=0.8u l=0.13u
 xd1n din a1b d1 vss sg13_lv_nmos w=0.8u l=0.13u
@@ -53,7 +53,7 @@ xg2pn inp a2t gs2 vss sg13_lv_nmos w=2u l=0.13u
 xg2pp inp a2b gs2 vdd sg13_lv_pmos w=2.4u l=0.13u
 xg2nn inn a2b gs2 vss sg13_lv_nmos w=2u l=0.13u
 xg2np inn a2t gs2 vdd sg13_lv_pmos w=2.4u l=0.13u
-xrg2 gs2 g2 vss rhigh w=0.5u l=4.0u
+xrg2 gs2 g2 vss rhigh w=0.5u l=4.2u
 xu2 d2 g2 tail vss sg13_lv_nmos w=1.6u l=0.25u
 xd2p dip a2t d2 vss sg13_lv_nmos w=0.8u l=0.13u
 xd2n din a2b d2 vss sg13_lv_nmos w=0.8u l=0.13u
@@ -67,7 +67,7 @@ xg3pn inp a3t gs3 vss sg13_lv_nmos w=2u l=0.13u
 xg3pp inp a3b gs3 vdd sg13_lv_pmos w=2.4u l=0.13u
 xg3nn inn a3b gs3 vss sg13_lv_nmos w=2u l=0.13u
 xg3np inn a3t gs3 vdd sg13_lv_pmos w=2.4u l=0.13u
-xrg3 gs3 g3 vss rhigh w=0.5u l=4.0u
+xrg3 gs3 g3 vss rhigh w=0.5u l=4.2u
 xu3 d3 g3 tail vss sg13_lv_nmos w=1.6u l=0.25u
 xd3p dip a3t d3 vss sg13_lv_nmos w=0.8u l=0.13u
 xd3n din a3b d3 vss sg13_lv_nmos w=0.8u l=0.13u
@@ -81,7 +81,7 @@ xg4pn inp a4t gs4 vss sg13_lv_nmos w=2u l=0.13u
 xg4pp inp a4b gs4 vdd sg13_lv_pmos w=2.4u l=0.13u
 xg4nn inn a4b gs4 vss sg13_lv_nmos w=2u l=0.13u
 xg4np inn a4t gs4 vdd sg13_lv_pmos w=2.4u l=0.13u
-xrg4 gs4 g4 vss rhigh w=0.5u l=4.0u
+xrg4 gs4 g4 vss rhigh w=0.5u l=4.2u
 xu4 d4 g4 tail vss sg13_lv_nmos w=1.6u l=0.25u
 xd4p dip a4t d4 vss sg13_lv_nmos w=0.8u l=0.13u
 xd4n din a4b d4 vss sg13_lv_nmos w=0.8u l=0.13u
@@ -95,7 +95,7 @@ xg5pn inp a5t gs5 vss sg13_lv_nmos w=2u l=0.13u
 xg5pp inp a5b gs5 vdd sg13_lv_pmos w=2.4u l=0.13u
 xg5nn inn a5b gs5 vss sg13_lv_nmos w=2u l=0.13u
 xg5np inn a5t gs5 vdd sg13_lv_pmos w=2.4u l=0.13u
-xrg5 gs5 g5 vss rhigh w=0.5u l=4.0u
+xrg5 gs5 g5 vss rhigh w=0.5u l=4.2u
 xu5 d5 g5 tail vss sg13_lv_nmos w=1.6u l=0.25u
 xd5p dip a5t d5 vss sg13_lv_nmos w=0.8u l=0.13u
 xd5n din a5b d5 vss sg13_lv_nmos w=0.8u l=0.13u
@@ -109,7 +109,7 @@ xg6pn inp a6t gs6 vss sg13_lv_nmos w=2u l=0.13u
 xg6pp inp a6b gs6 vdd sg13_lv_pmos w=2.4u l=0.13u
 xg6nn inn a6b gs6 vss sg13_lv_nmos w=2u l=0.13u
 xg6np inn a6t gs6 vdd sg13_lv_pmos w=2.4u l=0.13u
-xrg6 gs6 g6 vss rhigh w=0.5u l=4.0u
+xrg6 gs6 g6 vss rhigh w=0.5u l=4.2u
 xu6 d6 g6 tail vss sg13_lv_nmos w=1.6u l=0.25u
 xd6p dip a6t d6 vss sg13_lv_nmos w=0.8u l=0.13u
 xd6n din a6b d6 vss sg13_lv_nmos w=0.8u l=0.13u
@@ -123,7 +123,7 @@ xg7pn inp a7t gs7 vss sg13_lv_nmos w=2u l=0.13u
 xg7pp inp a7b gs7 vdd sg13_lv_pmos w=2.4u l=0.13u
 xg7nn inn a7b gs7 vss sg13_lv_nmos w=2u l=0.13u
 xg7np inn a7t gs7 vdd sg13_lv_pmos w=2.4u l=0.13u
-xrg7 gs7 g7 vss rhigh w=0.5u l=4.0u
+xrg7 gs7 g7 vss rhigh w=0.5u l=4.2u
 xu7 d7 g7 tail vss sg13_lv_nmos w=1.6u l=0.25u
 xd7p dip a7t d7 vss sg13_lv_nmos w=0.8u l=0.13u
 xd7n din a7b d7 vss sg13_lv_nmos w=0.8u l=0.13u

@@ -15,7 +15,7 @@ INVERTER_N_W, INVERTER_P_W = 0.5, 1.0
 TAIL_W, TAIL_FINGERS = 16.0, 8
 PRECHARGE_W = 1.0
 L_MIN = 0.13
-RG_KIND, RG_W, RG_L = "rhigh", 0.5, 4.0  # xrg0 to xrg7
+RG_KIND, RG_W, RG_L = "rhigh", 0.5, 4.2  # xrg0 to xrg7
 INPUT_RESISTORS = False  # xrinp and xrinn, of RESISTOR_W by RESISTOR_L
 RESISTOR_W, RESISTOR_L = 0.5, 3.0
 
