@@ -102,6 +102,16 @@ def tie_contacts(cell, x1, x2, y):
         box(cell, "cont", start + 0.36 * index - 0.08, y - 0.08, start + 0.36 * index + 0.08, y + 0.08)
 
 
+def tie_row(cell, y):
+    """A substrate tie across the array on Metal1, tied to both vss trunks."""
+    box(cell, "activ", -array_half, y - 0.2, array_half, y + 0.2)
+    box(cell, "psd", -array_half - 0.03, y - 0.23, array_half + 0.03, y + 0.23)
+    tie_contacts(cell, -array_half, array_half, y)
+    box(cell, "metal1", -trunk["vss"] - 0.2, y - RAIL / 2, trunk["vss"] + 0.2, y + RAIL / 2)
+    for side in (-1, 1):
+        via_stack(cell, side * trunk["vss"], y)
+
+
 class Device:
     """One PCell variant: its active box, source/drain strips and gates, in its own coordinates."""
 
@@ -426,12 +436,7 @@ def row(name, dummy, hop_high=False):
     gates = [where * pya.DPoint(*g_point[child.name]) for child, where in places[:4]]
 
     # substrate tie row between the gate resistors and the units
-    box(cell, "activ", -array_half, y_tie_row - 0.2, array_half, y_tie_row + 0.2)
-    box(cell, "psd", -array_half - 0.03, y_tie_row - 0.23, array_half + 0.03, y_tie_row + 0.23)
-    tie_contacts(cell, -array_half, array_half, y_tie_row)
-    box(cell, "metal1", -trunk["vss"] - 0.2, y_tie_row - RAIL / 2, trunk["vss"] + 0.2, y_tie_row + RAIL / 2)
-    for side in (-1, 1):
-        via_stack(cell, side * trunk["vss"], y_tie_row)
+    tie_row(cell, y_tie_row)
 
     # dummy gate resistors, both heads on vss: the lower to the centre tie, the upper to the tie row
     for side in (-1, 1):
@@ -527,12 +532,7 @@ for index, strip in enumerate(device.strips):
         via1(top, strip.center().x, tail_bottom)
     else:
         box(top, "metal1", strip.left, y_tie_bottom, strip.right, strip.bottom)
-box(top, "activ", -array_half, y_tie_bottom - 0.2, array_half, y_tie_bottom + 0.2)
-box(top, "psd", -array_half - 0.03, y_tie_bottom - 0.23, array_half + 0.03, y_tie_bottom + 0.23)
-tie_contacts(top, -array_half, array_half, y_tie_bottom)
-box(top, "metal1", -trunk["vss"] - 0.2, y_tie_bottom - RAIL / 2, trunk["vss"] + 0.2, y_tie_bottom + RAIL / 2)
-for side in (-1, 1):
-    via_stack(top, side * trunk["vss"], y_tie_bottom)
+tie_row(top, y_tie_bottom)
 
 # precharge: dip | clkc | vdd | clkc | din, in the top row's well
 device = precharge.place(top, -precharge.active.width() / 2, y_precharge)
