@@ -7,23 +7,23 @@ reference goes to inn, and a decision is taken on every rising edge of the 250 M
 channel calibrates its own offset once: the eight unit input devices are assigned four to a side in each
 of the 70 possible ways, the comparator's decisions are counted for each assignment with both inputs on
 the reference, and the first assignment with the most balanced count is kept. There is no preamplifier
-and no offset DAC. The comparator's own noise dithers the counts, and two resistors at its inputs add
-to that noise on purpose.
+and no offset DAC. The counts are dithered by noise, mostly the kT/C of each unit's gate behind its own
+resistor.
 
-The comparator core (dt_comparator, the input resistors, the eight units with their switches, the tail and
+The comparator core (dt_comparator: the eight units with their gate resistors and switches, the tail and
 the precharge) is drawn by ``layout/dt_comparator.py``, passes the kit's DRC and LVS, and every bench
 simulates its extracted netlist, capacitance only. The divider, input select, latch stage and clock buffer
 are schematics with estimated wire loads, and the calibration logic runs as RTL in d_cosim on the trip
 bench. The residual offset comes from the real-number model of the comparator, whose parameters the model
 bench measures on transistors at each corner and seed. Unless a figure names another run, it is from
-the clean-clone CI run of ``.ci/run`` at commit 20a691c, which ran ``signoff run signoff/dapple_trip.toml`` at the four corners of the specification, with
-two mismatch seeds where a row draws mismatch.
+the sign-off run at commit 798719b, ``signoff run signoff/dapple_trip.toml`` at the four corners of the specification, with
+two mismatch samples where a row draws mismatch.
 
 .. code-block:: text
 
    vrail ─► dt_divider ─ vdiv ──► dt_input_select ─ inp ─► dt_comparator ─ dip ─► dt_latch ─ outp ─► sg13g2 buffers ─► dt_calibration
-   vref  ─►  three equal   ─ vcalp ─►  cal=0  inp=vdiv    ─ inn ─► rppd inputs,  ─ din ─►  latch stage  ─ outn ─►                    │ a[7:0] cal done resolved
-             RC sources    ─ vrefn ─►  cal=1  inp=vcalp,        ▲   8 unit NMOS,     ▲       and SR latch                            │
+   vref  ─►  three equal   ─ vcalp ─►  cal=0  inp=vdiv    ─ inn ─► 8 unit NMOS,  ─ din ─►  latch stage  ─ outn ─►                    │ a[7:0] cal done resolved
+             RC sources    ─ vrefn ─►  cal=1  inp=vcalp,        ▲   gate rhigh,      ▲       and SR latch                            │
                                        inn=vrefn, inp=inn      │   gate and drain   │                                                │
                                                                │   switches         │                                                │
    clk ───► dt_clock_buffer ─ clkc (first stage) ──────────────┘                    │       sg13g2_lgcp_1 (enable = !done) ─ gclk ─────┘
@@ -99,8 +99,8 @@ Electrical characteristics
 
 .. include:: electrical.rst
 
-The stretch row of 600 ps at slow is missed, and the power at fast is close to the 300 uW that the
-specification sets at typical only. Open rows are listed in ``signoff/pending`` with their reasons, and
+The stretch rows of 0.5 mV residual and 600 ps at slow are missed, and the core draws 325 uW at fast in the
+delay bench, above the 300 uW that the specification sets at typical only. Open rows are listed in ``signoff/pending`` with their reasons, and
 the failure notes in ``doc/failures/`` say what was tried.
 
 Offset and calibration
@@ -113,7 +113,7 @@ corner and seed under test and then runs 200 instances of ``model/dt_comparator_
 
 - sigma_unit from 200 units, each with its drain switch, at the integration operating point (a DC run of
   25 extracted cores);
-- sigma_L and the mean V_L from eight core copies in one deck, each the mean of word 00001111's and its
+- sigma_L and the mean V_L from sixteen core copies in one deck, each the mean of word 00001111's and its
   complement's 50 % points, read by a staircase of 4 mV and then 0.8 mV steps;
 - sigma_n from the noise fixture, a .noise estimate of the first stage held at mid-integration and integrated
   up to 1/(2 T_int);
@@ -122,7 +122,7 @@ corner and seed under test and then runs 200 instances of ``model/dt_comparator_
 .. list-table::
    :header-rows: 1
 
-   * - Corner, seed
+   * - Corner, sample
      - sigma_unit (mV)
      - sigma_L (mV)
      - mean V_L (mV)
@@ -133,137 +133,200 @@ corner and seed under test and then runs 200 instances of ``model/dt_comparator_
      - before (mV)
      - residual (mV)
      - unresolved
+     - batches over 1 mV
    * - typ, 1
-     - 3.54
-     - 1.21
-     - -0.20
-     - 0.239
-     - 388
-     - 50.9
-     - 31.2
-     - 3.06
-     - 0.48
-     - 1
-   * - typ, 2
-     - 3.84
-     - 2.71
-     - +0.45
-     - 0.241
-     - 382
-     - 48.5
-     - 31.1
-     - 4.30
-     - 1.65
-     - 12
-   * - slow, 1
-     - 3.57
-     - 1.51
-     - +0.00
-     - 0.289
-     - 573
-     - 85.8
-     - 31.0
-     - 3.27
-     - 0.37
-     - 2
-   * - slow, 2
-     - 3.88
-     - 3.50
-     - +0.55
-     - 0.306
-     - 561
-     - 81.0
-     - 31.6
-     - 4.97
-     - 2.55
-     - 23
-   * - slow_cold, 1
-     - 3.53
-     - 0.72
-     - -0.35
-     - 0.291
-     - 562
-     - 126.4
-     - 12.8
-     - 2.82
-     - 0.09
+     - 6.50
+     - 2.15
+     - -0.25
+     - 0.429
+     - 472
+     - 50.2
+     - 32.0
+     - 5.59
+     - 0.21
      - 0
-   * - slow_cold, 2
-     - 3.82
-     - 2.17
-     - +1.05
-     - 0.285
-     - 552
-     - 124.3
-     - 11.9
-     - 3.88
-     - 1.08
-     - 8
-   * - fast, 1
-     - 3.53
-     - 1.15
-     - -0.20
-     - 0.202
-     - 283
-     - 29.5
-     - 38.3
-     - 3.03
-     - 0.48
+     - 2.0 %
+   * - typ, 2
+     - 6.91
+     - 1.73
+     - -0.53
+     - 0.423
+     - 466
+     - 50.6
+     - 31.1
+     - 5.66
+     - 0.82
      - 1
+     - 1.5 %
+   * - slow, 1
+     - 6.57
+     - 2.55
+     - -0.28
+     - 0.503
+     - 687
+     - 84.8
+     - 31.8
+     - 5.87
+     - 0.27
+     - 1
+     - 3.5 %
+   * - slow, 2
+     - 6.96
+     - 1.86
+     - -0.70
+     - 0.483
+     - 673
+     - 84.1
+     - 32.5
+     - 5.76
+     - 0.21
+     - 0
+     - 1.5 %
+   * - slow_cold, 1
+     - 6.46
+     - 1.71
+     - -0.28
+     - 0.458
+     - 715
+     - 117.8
+     - 10.5
+     - 5.33
+     - 0.20
+     - 0
+     - 0.5 %
+   * - slow_cold, 2
+     - 6.87
+     - 1.18
+     - -0.68
+     - 0.427
+     - 702
+     - 119.9
+     - 10.1
+     - 5.38
+     - 0.18
+     - 1
+     - 1.0 %
+   * - fast, 1
+     - 6.49
+     - 2.28
+     - -0.23
+     - 0.369
+     - 356
+     - 29.1
+     - 42.9
+     - 5.66
+     - 0.88
+     - 2
+     - 2.5 %
    * - fast, 2
-     - 3.83
-     - 2.37
-     - +0.45
-     - 0.204
-     - 278
-     - 27.9
-     - 40.2
-     - 4.03
-     - 1.50
-     - 13
+     - 6.92
+     - 1.73
+     - -0.50
+     - 0.373
+     - 351
+     - 28.8
+     - 43.7
+     - 5.66
+     - 1.03
+     - 2
+     - 2.0 %
 
 The figures are from the model bench's runs in the run named above. The mean V_L is the mean of the
-probe's eight 50 % points, and the model gives every instance that offset, with the opposite sign, on top
-of its own draw. Seed 1 meets the specification's 1 mV at every corner and seed 2 misses it at every corner. Seed 2's latch-stage sigma reads
-2.2 to 3.5 mV, against 0.7 to 1.5 mV for seed 1, and the instances that end unresolved set its residual.
-The row stays open (failure note "Residual offset sigma above 1 mV").
+probe's sixteen 50 % points, and the model gives every instance that offset, with the opposite sign, on top
+of its own draw. The last column is the share of 200 batches of 200 instances of the offset equation,
+searched as the logic searches, at that sample's measured sigmas. Seven of the eight runs meet the
+specification's 1 mV, and fast with sample 2 misses it at 1.03 mV, with two instances unresolved. At its
+sigmas 2 % of such populations lie over 1 mV, so this one is among the unlucky draws that the batch
+share counts. The row stays open (failure note "Residual offset sigma above 1 mV").
 
 .. image:: plots/model_population_typ.png
 
 The plot shows the 200 instances at typical, seed 1, before and after calibration. Instances that end with
 resolved low keep the first word, 00001111, and their offset stays where it was. They set the residual
 sigma: the resolved instances alone sit within a few tenths of a millivolt. An instance ends unresolved when
-its latch-stage offset lies beyond the span of the words' offsets (about ±6 mV at a unit sigma of 4 mV) or
+its latch-stage offset lies beyond the span of the words' offsets (about ±10 mV at a unit sigma of 6.7 mV) or
 between two words further apart than the counts' window of about ±2 sigma_n.
 
-Input resistors
-~~~~~~~~~~~~~~~
+Gate resistors
+~~~~~~~~~~~~~~
 
-Each input passes through an rppd of 0.5 um by 3 um (1.6 kOhm at typ) before the gate switches. Its
-thermal noise on the unit gates, a node of about 0.2 pF, is near kT/C and independent from one decision to
-the next, because the node's time constant (about 0.3 ns) is short against the 4 ns period. It raises
-the noise that dithers the counts from 0.14 to 0.20 mV at fast and from 0.18 to 0.23 mV at typ (noise
-bench, extracted core, without the resistors in ``signoff sim`` runs of commit 78c663e). A larger
-resistor adds little more noise, since the node is near its kT/C, but slows the gates' settling after a
-word change, which must stay within 0.1 mV at the next edge (word_change bench, slow_cold).
+Each unit's gate sits behind its own rhigh resistor of 0.5 um by 4.2 um (14 kOhm at typ, 12 kOhm at fast
+and 20 kOhm at slow_cold), between the unit's gate switches and its gate. The gate is a node of a few fF,
+so the resistor's thermal noise there is near kT/C and large, the eight units' noise is independent,
+and kT/C hardly moves with the corner. This noise dithers the calibration counts. The node's time
+constant, under 0.1 ns, is short against the 4 ns period, so successive decisions see independent
+noise, and a word change settles well within the 2 ns before the next edge (word_change bench, 0.03 mV
+at slow_cold and at most 0.031 mV at the crossings of passives and transistors).
 
-The noise fixture refers the first stage's noise to the input through the first stage alone: it
-multiplies ngspice's input-referred spectrum by the unit gates' response to the input. Dividing by the
-whole gain would restore the noise that the resistors' pole filters before the first stage, and overstated
-the estimate by a factor of about two with the resistors (failure note on the residual offset sigma).
+The resistor holds the gate loosely while the tail falls at the clkc edge, so the units integrate more
+slowly. Its length trades the fast corner's dither against the slow_cold delay, and the 4.2 um resistor
+meets the dither floors at the cold corners and slow, and misses the typ floor (failure note "Unit gate
+dither against the slow_cold delay"). rhigh rather than rppd keeps the gate band a few um tall. A 30 um rppd
+doubled the core's height, and its tail, clock and dip and din wiring slowed the drawn core by 150 ps at
+slow_cold.
+
+The noise fixture refers the first stage's noise to the unit gates: it multiplies ngspice's
+input-referred spectrum by the gates' response to the input, so noise that a pole at the input filters is
+not restored (failure note "Noise fixture overstated noise behind a pole at the input").
 
 Unit count and step
 ~~~~~~~~~~~~~~~~~~~
 
 We keep eight units, which give 70 words, so that a search at COUNT = 4 fits in 300 cycles (ten units
-would need 252 words). The unit is 4 um by 0.25 um, 1 um² for a sigma near 4 mV (3.5 to 3.9 mV
-measured). The words' offsets about V_L then span about ±6 mV, which covers three sigma of a latch-stage
-offset up to 2 mV, the 1.5 mV budget with margin, and the unit part of the uncalibrated offset by
-construction. Near zero, neighbouring words lie about 0.2 mV apart, below twice the noise at every corner. ``benches/coverage.py`` runs the same search on the offset
-equation over 20 000 instances and reproduces the model bench's picture: at a latch-stage sigma of 1.5 mV
-and a noise of 0.25 mV the residual sigma is about 0.4 mV with under 1 % unresolved, and at 2.5 mV it is
-about 1.1 mV with 4 % unresolved. The latch-stage offset is therefore the term that decides the residual
-row.
+would need 252 words). The unit is 1.6 um by 0.25 um, 0.4 um² for a sigma near 6.7 mV (6.46 to 6.97 mV
+measured). Its own mismatch is calibrated away, so the small area costs only the uncalibrated offset
+(5.3 to 5.9 mV). The words' offsets about V_L then span about ±10 mV, which covers three sigma of a
+latch-stage offset up to about 3 mV. Near zero, neighbouring words lie a few tenths of a millivolt apart,
+inside the counts' window of about ±2 sigma_n.
+
+One fixed population is one draw of the residual, so the model bench also runs the search on the offset
+equation at each sample's measured sigmas over 200 batches of 200 instances. The table shows how the
+residual spreads around the measured point, from ``python3 benches/coverage.py --batches --unit 6.7
+--latch 1.5 2.0 2.5 --noise 0.35 0.45 --count 64``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sigma_L
+     - sigma_n
+     - Median batch residual
+     - Batches over 1 mV
+     - Unresolved a batch
+   * - 1.5 mV
+     - 0.35 mV
+     - 0.36 mV
+     - 3.5 %
+     - 1.1
+   * - 1.5 mV
+     - 0.45 mV
+     - 0.20 mV
+     - 1.0 %
+     - 0.6
+   * - 2.0 mV
+     - 0.35 mV
+     - 0.37 mV
+     - 4.0 %
+     - 1.2
+   * - 2.0 mV
+     - 0.45 mV
+     - 0.21 mV
+     - 2.5 %
+     - 0.7
+   * - 2.5 mV
+     - 0.35 mV
+     - 0.45 mV
+     - 8.5 %
+     - 1.5
+   * - 2.5 mV
+     - 0.45 mV
+     - 0.29 mV
+     - 4.0 %
+     - 0.8
+
+The noise is the stronger lever. At the fast corner's 0.35 mV a latch-stage sigma above about 2.2 mV takes
+the share over 5 %, and at 0.45 mV the design holds up to 2.5 mV. About one instance a batch ends
+unresolved at every point, so the unresolved row (zero of 200) is not expected to hold at every corner and
+sample.
 
 Model agreement
 ~~~~~~~~~~~~~~~
@@ -273,14 +336,14 @@ Model agreement
 The agree bench reads the 50 % points of 20 words on the extracted core by coarse-to-fine staircases of
 the differential input, to 0.01 mV steps. It fits the centred δ_i and V_L on 12 of them (two complementary
 pairs among them, rank 8 checked), passes the fitted values to the SystemVerilog model, and compares the
-model's offsets of the other 8 words with the transistors. The worst difference is 0.018 mV and 0.033 mV at
-typical (seeds 1 and 2). The same runs read back a 0.137 mV series offset as 0.140 mV and within 0.007 mV.
+model's offsets of the other 8 words with the transistors. The worst difference is 0.013 mV and 0.021 mV at
+typical (samples 1 and 2). The same runs read back a 0.137 mV series offset within 0.003 and 0.007 mV.
 
 Offset drift
 ~~~~~~~~~~~~
 
-The word with the smallest offset at 25 C moves by up to 1.16 mV (seed 1: -0.19 mV at 25 C, +0.39 mV at
--40 C and -1.35 mV at 125 C) and 0.34 mV (seed 2) at the input, typical process and supply (agree bench).
+The word with the smallest offset at 25 C moves by up to 0.49 mV (sample 1) and 0.92 mV (sample 2) at the
+input between 25 C and the ends of the temperature range, typical process and supply (agree bench).
 A part that calibrates at one temperature and works at the other end of the range carries that drift on
 top of its residual offset.
 
@@ -289,11 +352,12 @@ Delay
 
 .. image:: plots/delay_overdrive.png
 
-The delay from the clock edge to the SR latch output follows t0 + τ ln(V_sat/``|V|``) within 16 ps at fast and
-75 ps at slow_cold, where the delay still falls past 30 mV of overdrive. τ is 28 ps at fast and 126 ps at
-slow_cold. At 1 mV the delay is 561 ps at typ, 864 ps at slow, 883 ps at slow_cold and 389 ps at fast
-(extracted core), and 576 ps at fast, 125 C and 1.08 V. The plot shows seed 1 at each corner with the
-fitted law.
+The delay from the clock edge to the SR latch output follows t0 + τ ln(V_sat/``|V|``) within 19 ps at fast and
+104 ps at slow_cold, where the delay still falls past 10 mV of overdrive. τ is 29 ps at fast and 118 ps at
+slow_cold. At 1 mV the delay is 643 ps at typ, 970 ps at slow, 986 ps at slow_cold and 462 ps at fast
+(extracted core), and 642 ps at fast, 125 C and 1.08 V. The slow corners are within 2 to 3 % of the
+1 ns row, because the unit gates behind their resistors slow the integration (failure note "Unit gate
+dither against the slow_cold delay"). The plot shows sample 1 at each corner with the fitted law.
 
 Calibration
 -----------
@@ -302,8 +366,8 @@ Calibration starts two cycles after the synchronised release of rst_n and takes 
 few more: 285 cycles at COUNT = 4 (the trip bench) and 17.94 us at COUNT = 64 (the product), from the logic
 bench. While cal is high the input select shorts inp to inn and connects them to the vcalp and vrefn
 replicas of the reference. The word changes on the falling clock edge, half a cycle before the next
-decision, and a word change leaves at most 0.049 mV on any unit gate at the next rising edge at
-slow_cold (word_change bench).
+decision, and a word change leaves at most 0.036 mV on any unit gate at the next rising edge at
+slow_cold (word_change bench) and 0.031 mV at the crossings of passives and transistors.
 
 The logic counts one signed difference D = CNT_P - CNT_N for each word and compares ``|D|`` with the best so far
 one edge after the word's last sample. A word whose samples held no valid pair (outp and outn equal or
@@ -360,19 +424,19 @@ Every term is referred to the rail, 1.5 times the comparator input.
      - below 1e-7 mV (switch bench)
    * - Word-change residue at the next edge
      - 0.3 mV with kickback
-     - 0.07 mV (0.049 mV at the input, slow_cold)
+     - 0.054 mV (0.036 mV at the input, slow_cold)
    * - Normal mode against calibration mode
      - 0.3 mV
-     - -0.27 to +0.08 mV (paths bench, both directions, every corner)
+     - -0.14 to +0.20 mV (paths bench, both directions, every corner and the fast, hot, low-supply crossing)
    * - Residual after calibration at COUNT 4, 99.7 %
      - 3 sigma of 0.96 mV
-     - 7.3 mV at a latch-stage sigma of 1.2 mV, 15.4 mV at 2.7 mV (equation Monte Carlo, times 1.5)
+     - 12.6 mV at a latch-stage sigma of 1.2 mV, 15.7 mV at 2.6 mV (equation Monte Carlo, times 1.5)
 
 The systematic terms fit their lines. The residual's tail does not: at COUNT = 4 the equation Monte Carlo
-of the search, with sigma_unit 3.7 mV and sigma_n 0.24 mV, leaves 2.2 % of instances unresolved at a
-latch-stage sigma of 1.2 mV and 11 % at 2.7 mV, and an unresolved instance keeps the first word. The trip
-row holds for the two seeds of the sign-off (all eight runs within 1.3 mV, every run resolved), but not for
-a population at three sigma. It is the same open item as the residual offset.
+of the search, with sigma_unit 6.7 mV and sigma_n 0.40 mV, leaves 2.6 % of instances unresolved at a
+latch-stage sigma of 1.2 mV and 3.2 % at 2.6 mV, and an unresolved instance keeps the first word, whose
+offset is wider with the smaller units. The trip row holds for the two samples of the sign-off (all eight
+runs within 1.3 mV, every run resolved), but not for a population at three sigma. It is the same open item as the residual offset.
 
 Trip bench
 ----------
@@ -390,37 +454,42 @@ rail ramp up to the first high outp.
 Power
 -----
 
-At typical the channel draws 231.3 and 228.8 uW at 250 MHz after calibration (seeds 1 and 2), with the
+At typical the channel draws 217.1 and 221.1 uW at 250 MHz after calibration (samples 1 and 2), with the
 logic's clock stopped by the clock gate. This includes the divider's 8.8 uW from the rail. The core takes
-most of it, because its wider switches and latch stage were bought with power against the offset and the
-delay. The logic's own leakage is not in the figure, because the logic runs in d_cosim.
+most of it, because its switches and latch stage were bought with power against the offset and the
+delay. The clkl chain's weak last stage opens the latch tail after the first stage, which saves the current
+that the latch drew while dip and din still held lp and ln. The logic's own leakage is not in the figure,
+because the logic runs in d_cosim.
 
 Layout
 ------
 
 .. image:: plots/dt_comparator_layout.png
 
-The core is 26.76 um by 41.02 um. The units sit in two rows of four, u0 u4 u1 u5 above and u6 u2 u7 u3
+The core is 28.20 um by 42.78 um. The units sit in two rows of four, u0 u4 u1 u5 above and u6 u2 u7 u3
 below, so that each unit's image through the centre lies on the same side and the reset word 00001111 and
-its complement share a centroid. Each row's right half mirrors its left half with dip and din, inpr and innr
-and the switch phases exchanged, and the Metal2 tracks of dip and din cross at the centre, with the two rows
-hopping opposite nets. Dummy units close each row, the tail sits below and the precharge above. The two
-input resistors stand in their own columns beside the inpr and innr trunks, mirror images of each other,
-with the vdd trunk between them and the clock. The extracted wiring is 12.5 fF on each of dip and din and
-30.0 fF on each of inpr and innr. DRC finds no error and LVS matches 93 devices (``signoff run
-signoff/dt_comparator.toml``, SIGNOFF PASS in the run named above). ``layout/kit_rules.py`` measures the
-latch-up tie distance (worst 9.5 um against 20 um) and the wide-line spacing (0.26 um on Metal1 against
-0.22 um).
+its complement share a centroid. Each row's right half mirrors its left half with dip and din, inp and inn
+and the switch phases exchanged, and the tracks of dip and din cross at the centre, with the two rows
+hopping opposite nets. In each half one net of the pair runs on Metal2 and the other on Metal4, with a vss
+shield between the tail track and the lower dip and din track. Dummy units close each row, the tail sits
+below and the precharge above. The eight gate resistors stand upright in a band between the centre tie
+and the units, one a column, with a dummy resistor at each row end. The extracted wiring is 10.6 fF on
+each of dip and din, 0.68 fF of it between them and 1.1 fF to the tail, and 1.1 fF on each unit gate.
+DRC finds no error and LVS matches 99 devices (``signoff run signoff/dt_comparator.toml``, SIGNOFF OPEN
+at commit 798719b, whose only open row is the integration line at slow_cold). ``layout/kit_rules.py``
+measures the latch-up tie distance (worst 6.1 um against 20 um) and the wide-line spacing (0.26 um on
+Metal1 against 0.22 um).
 
 Run time
 --------
 
 Wall time of each bench's runs in the run named above, which shared 8 cores, from ``benches/wall_times.py``
-as CI prints it. A run's wall time counts the time it waited for a core. The whole of ``.ci/run`` took
-1817 s against an aim of 30 minutes: the project's tests, the channel's sign-off (spec 1532 s, the three
-planted faults 241 s) and the drawn block's own run. The longest single run, agree at 791 s, is over the
-12-minute line. A run with three agree workers was slower (failure note "Sign-off run time doubled by
-nested ngspice workers").
+as CI prints it. A run's wall time counts the time it waited for a core, so the totals overstate the
+core time of a loaded run. The channel's rows took 2771 s against an aim of 30 minutes for the whole of
+``.ci/run``, and the runs add up to about 320 minutes against about 240 aimed. The agree and paths runs
+(1260 s and 898 s) are over the 12-minute line. The model bench's sixteen-copy latch-stage probe takes
+360 to 480 core-seconds a run (``latch_probe_core_s``), about twice the eight-copy probe, and no other bench
+has paid for it yet. Both are open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -431,33 +500,33 @@ nested ngspice workers").
      - Total (s)
    * - trip
      - 8
-     - 502
-     - 3695
-   * - paths (three workers a run)
-     - 5
-     - 553
-     - 2629
+     - 849
+     - 5841
    * - model
      - 9
-     - 290
-     - 2356
+     - 659
+     - 5404
+   * - paths (three workers a run)
+     - 5
+     - 898
+     - 4185
    * - agree (two workers a run)
      - 2
-     - 791
-     - 1572
+     - 1260
+     - 2515
    * - dither
      - 1
-     - 326
-     - 326
+     - 475
+     - 475
    * - word_change
      - 1
-     - 212
-     - 212
+     - 372
+     - 372
    * - flow
      - 1
-     - 129
-     - 129
+     - 176
+     - 176
    * - divider, divider_mc, delay, noise, switch, logic
      - 21
-     - 13
-     - 115
+     - 20
+     - 194

@@ -7,7 +7,10 @@ come from a second reading of the plan. W1 and W2 were found while the first
 channel was simulated and are kept here because they change the architecture.
 C1 to C6 come from the review of the first channel, which read its netlists,
 benches and pending list and the logs of one clean-clone CI run. M1 to M4 were
-found when the model bench, the logic bench and the flow first ran.
+found when the model bench, the logic bench and the flow first ran. D1 to D9
+come from the review of the drawn core, which read one clean-clone CI run, the
+netlists, the model bench and the failure notes, and ran the search on the offset
+equation over 200 batches of 200 instances at each design point.
 A case marked open is listed in ``signoff/pending``.
 
 .. list-table::
@@ -118,7 +121,7 @@ A case marked open is listed in ``signoff/pending``.
      - At the fast corner's low noise the counts resolve only words close to zero, and the three-sigma budget hid the residual's tail.
      - serious
      - The coverage table is redone from the measured unit, latch-stage and noise sigmas, and the trip budget takes the residual's percentile from it (datasheet, section "Unit count and step"). The fast corner's noise fell to 0.14 mV with the re-sized core and is not raised.
-     - The model bench (rows ``residual_offset_sigma`` and ``model_unresolved`` at every corner and seed) and ``trip_error`` at fast with two seeds, met. Open: the residual and unresolved rows at seed 2 (see M1), and the fast corner's noise, 0.21 mV with the input resistors.
+     - The model bench (rows ``residual_offset_sigma`` and ``model_unresolved`` at every corner and seed) and ``trip_error`` at fast with two seeds, met. The fast corner's noise is 0.35 mV with the unit gate resistors (see D2). Open: the residual row at fast, sample 2, and the unresolved row (see D1).
    * - C5
      - The schematic's delay left 10 % for the drawn core's wiring under the 1 ns row.
      - serious
@@ -133,7 +136,7 @@ A case marked open is listed in ``signoff/pending``.
      - The model bench gave a residual sigma of 1.0 to 1.95 mV at typ, slow and fast on the extracted core, with 6 to 20 of 200 instances unresolved. The latch-stage offset put V_L beyond the words' span, and a noise of 0.14 to 0.2 mV left gaps between words that the counts could not see.
      - serious
      - Two 1.6 kOhm rppd resistors between the inputs and the gate switches add thermal noise near kT/C of the gate node, which dithers the counts (0.21 mV at fast, 0.24 mV at typ). Three attempts on the schematic are in the failure note on the residual offset sigma.
-     - Rows ``residual_offset_sigma`` and ``model_unresolved``. Open: seed 1 meets the row at every corner, and seed 2, whose latch-stage sigma reads 2 to 3.4 mV, misses it.
+     - Rows ``residual_offset_sigma`` and ``model_unresolved``. The input resistors gave way to the unit gate resistors of D2, and the rows are judged again under D1.
    * - M2
      - The noise fixture divided the output noise by the whole gain at each frequency, so noise behind a pole at the input was restored. With the resistors it read about twice the noise that the gates see.
      - moderate
@@ -148,4 +151,49 @@ A case marked open is listed in ``signoff/pending``.
      - The word-change residue with 1.9 kOhm input resistors read 0.106 mV at slow_cold against its 0.1 mV row, and 0.47 mV at the crossing of fast devices and slow passives.
      - moderate
      - 1.6 kOhm (failure note "Input resistors too slow for a word change").
-     - Row ``word_change_residue`` at slow_cold. Open: 0.25 mV and 0.12 mV at the two crossings of ``make crossings``, listed in ``signoff/pending``.
+     - Row ``word_change_residue`` at slow_cold. The crossings are closed with the input resistors removed (see D4).
+   * - D1
+     - The residual row rested on an eight-copy draw of sigma_L, which knows a sigma to about 25 %: seed 1 met the row at every corner and seed 2 missed it at every corner.
+     - serious
+     - The latch-stage probe runs sixteen copies a sample. The model bench also runs the search on the offset equation at the sample's measured sigmas over 200 batches of 200 instances and prints the share of batches over 1 mV.
+     - Rows ``residual_offset_sigma`` and ``residual_batch_share`` (at most 0.05) at every corner and sample. The batch share is met everywhere. The residual row is open at fast, sample 2 (datasheet, section "Offset and calibration").
+   * - D2
+     - The counts had too little dither at every corner (0.20 mV at fast, 0.29 mV at slow), and the comparator's own noise moves 3.2 to 3.5 times between fast and slow_cold.
+     - serious
+     - Dither from kT/C of each unit's own gate, behind a rhigh resistor of 0.5 um by 4.2 um between its gate switches and its gate. The shared input resistors are gone.
+     - Rows ``noise_dither_cold`` (at least 0.35 mV at fast and slow_cold) and ``noise_dither_warm`` (at least 0.45 mV at typ and slow) on the extracted core. The cold floors and slow are met; typ is open at 0.40 mV (failure note "Unit gate dither against the slow_cold delay").
+   * - D3
+     - The kT/C dither had been sized at 25 C on the shared input node, which holds 60 to 70 fF and gives about 0.3 mV at -40 C.
+     - serious
+     - The dither is budgeted at -40 C and taken from the unit gates, a node of a few fF each. The noise bench reads it on the extraction with a .noise run.
+     - ``noise`` bench at fast and slow_cold, rows ``noise_dither_cold`` and ``input_noise``.
+   * - D4
+     - On the shared input node, seeing the kT/C within the integration and settling a word change in 2 ns exclude each other, and the crossings missed the residue line.
+     - serious
+     - The per-unit gate node settles far inside 2 ns, so the word still changes on the falling edge and the logic is unchanged.
+     - Row ``word_change_residue`` at slow_cold, and ``word_change_residue_crossings`` at both crossings in ``signoff/dt_crossings.toml`` (0.001 and 0.031 mV).
+   * - D5
+     - sigma_L had no lever at equal delay and power, and read 2.7 mV pooled at slow.
+     - serious
+     - Sensitivities on the extracted core showed that the drawn dip and din wiring and a latch tail that opened with the first stage set the latch-stage offset. dip and din were re-routed (dip to din 3.4 to 0.7 fF, to the tail 3.9 to 1.1 fF), and a weak last stage in the clock buffer opens the latch tail after the first stage. A tail-capacitor first stage was tried and not adopted (failure note "Latch-stage offset above its budget").
+     - Row ``latch_offset_sigma`` at typ and fast (sixteen copies), open. The model bench prints sigma_L at every corner (1.2 to 2.6 mV). The design holds the batch share at every corner with these figures.
+   * - D6
+     - COUNT chosen at run time among 16 to 128 broke the calibration-time and trip rows, and a pin change mid-word ran a word past its last sample.
+     - serious
+     - Not built yet: the run-time COUNT mode is later work, with COUNT among 4, 16, 32 and 64, the pins sampled at reset release and cal_req only.
+     - Open. The logic bench has no such case yet.
+   * - D7
+     - A recalibration request cannot pass the stopped logic clock, and outp carries calibration decisions while a recalibration runs.
+     - serious
+     - Not built yet: cal_req through two flops on the ungated clock into the clock gate's enable is later work.
+     - Open. The logic bench has no such case yet.
+   * - D8
+     - ``make trip`` on a fresh clone stopped for want of the core's GDS.
+     - serious
+     - ``make trip`` builds the layout first.
+     - ``tests/test_make_trip.py``: a dry run on a tree without ``build/`` draws the core before it simulates.
+   * - D9
+     - The gain-at-commit diagnostic read the first stage's differential after the latch pair had split, and hid the lever of deciding nearer the peak.
+     - serious
+     - The delay bench prints the first stage's peak gain and its lag to the split at every corner. The gain is judged by the sensitivity of the 50 % point to a latch input's threshold.
+     - Delay bench figures ``gain_peak`` and ``peak_lag_ps`` at every corner and the crossing. The sensitivity tables are in the failure note on the latch-stage offset, at typ and slow for the core before, and at typ on the drawn new first stage.

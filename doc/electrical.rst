@@ -3,7 +3,7 @@
 Electrical characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every row of the sign-off configuration, from the clean-clone CI run of .ci/run at 20a691c. A cell lists the figure of each
+Every row of the sign-off configuration, from the sign-off run at commit 798719b (``signoff run signoff/dapple_trip.toml``). A cell lists the figure of each
 mismatch sample at that corner, and an empty cell is a corner that the row does not run. Each row says
 what was simulated: the model, the extracted comparator with the other blocks as schematics
 (transistors), or a block's schematic.
@@ -19,67 +19,67 @@ what was simulated: the model, the extracted comparator with the other blocks as
      - fast
    * - Residual input offset sigma after calibration, 200 fixed-seed model instances (model)
      - at most 1 mV
-     - 0.481, 1.65
-     - 0.365, 2.55
-     - 0.0887, 1.08
-     - 0.476, 1.5
+     - 0.213, 0.819
+     - 0.275, 0.211
+     - 0.197, 0.177
+     - 0.878, 1.03
    * - Residual input offset sigma after calibration, stretch (model)
      - at most 0.5 mV
-     - 0.481, 1.65
-     - 0.365, 2.55
-     - 0.0887, 1.08
-     - 0.476, 1.5
+     - 0.213, 0.819
+     - 0.275, 0.211
+     - 0.197, 0.177
+     - 0.878, 1.03
    * - Input offset sigma before calibration, reported (model), stretch
      - reported
-     - 3.06, 4.3
-     - 3.27, 4.97
-     - 2.82, 3.88
-     - 3.03, 4.03
+     - 5.59, 5.66
+     - 5.87, 5.76
+     - 5.33, 5.38
+     - 5.66, 5.66
    * - Clock edge to SR latch output at 1 mV differential input (extracted core)
      - at most 1000 ps
-     - 561
-     - 864
-     - 883
-     - 389
+     - 643
+     - 970
+     - 986
+     - 462
    * - Clock edge to SR latch output at 1 mV, slow corner, stretch (extracted core)
      - at most 600 ps
      -
-     - 864
-     - 883
+     - 970
+     - 986
      -
    * - Rail trip-point error referred to the 0.9 V rail after calibration, typical (transistors)
      - within ±4.5 mV
-     - -0.662, 0.784
+     - -0.533, 1.11
      -
      -
      -
    * - Rail trip-point error referred to the 0.9 V rail after calibration, every corner (transistors)
      - within ±6 mV
-     - -0.662, 0.784
-     - -1.27, -0.109
-     - -0.59, 0.49
-     - -0.042, 0.366
+     - -0.533, 1.11
+     - 1.25, 1.05
+     - -1.08, 0.0726
+     - -0.529, 0.697
    * - Power at 250 MHz after calibration with the logic idle (transistors)
      - at most 300 uW
-     - 231, 229
+     - 217, 221
      -
      -
      -
    * - Input-referred noise, rms, a .noise estimate (extracted core)
      - at most 1.2 mV
-     - 0.232
-     - 0.288
-     - 0.285
-     - 0.199
+     - 0.401
+     - 0.463
+     - 0.447
+     - 0.352
    * - Worst offset difference, model against transistors, eight configurations at one seed
      - at most 0.3 mV
-     - 0.0182, 0.0329
+     - 0.013, 0.0205
      -
      -
      -
    * - Offset drift of the calibrated configuration from 25 C to -40 C and 125 C, reported (transistors), stretch
      - reported
-     - 1.16, 0.34
+     - 0.49, 0.92
      -
      -
      -
@@ -127,22 +127,22 @@ what was simulated: the model, the extracted comparator with the other blocks as
      -
    * - Error reading back a 0.137 mV series offset by the coarse and fine ramps (comparator extracted)
      - at most 0.02 mV
-     - 0.003, 0.007
+     - 0.007, 0.003
      -
      -
      -
    * - Offset through the divider in normal mode, staircase rising and falling, less the offset in calibration mode, word 00001111, referred to the rail (comparator extracted)
      - within ±0.3 mV
-     - -0.208
-     - -0.274
-     - -0.26
-     - 0.0817
+     - 0.0924
+     - -0.0912
+     - -0.14
+     - 0.202
    * - Offset through the divider in normal mode, staircase rising and falling, less the offset in calibration mode, word 00001111, fast devices at 125 C and 1.08 V, referred to the rail (comparator extracted) (at temp=125 vdd=1.08)
      - within ±0.3 mV
      -
      -
      -
-     - -0.0529
+     - 0.19
    * - Divider ratio sigma over 200 instances a sample, 0.3 mV at the rail (schematic)
      - at most 0.033 %
      - 0.0269, 0.0299
@@ -152,21 +152,21 @@ what was simulated: the model, the extracted comparator with the other blocks as
    * - Rail current of the divider (schematic)
      - at most 10 uA
      - 8.76
-     - 7.8
+     - 7.81
      - 8.04
      - 9.82
    * - Spread of the source time constants of vdiv, vcalp and vrefn, each with its load in its own mode (schematic)
      - at most 5 %
-     - 4.34
-     - 4.44
-     - 4.49
-     - 4.21
+     - 4.35
+     - 4.45
+     - 4.48
+     - 4.17
    * - Lag of the divided rail behind a 10 mV/us ramp, referred to the rail (schematic)
      - within ±0.3 mV
-     - 0.0233
-     - 0.0113
-     - 0.0079
-     - 0.0322
+     - 0.0111
+     - -0.0022
+     - -0.00475
+     - 0.0212
    * - Worst on-resistance of an input-select path passing 0.55 to 0.65 V (schematic)
      - at most 2 kOhm
      - 0.278
@@ -183,29 +183,29 @@ what was simulated: the model, the extracted comparator with the other blocks as
      - at most 0.1 mV
      -
      -
-     - 0.049
+     - 0.0363
      -
    * - Share of outp decisions of one held word at its 50 % point with the bench noise source on, 256 decisions (comparator extracted)
      - 0.39 to 0.61
-     - 0.598
+     - 0.602
      -
      -
      -
    * - Share of outp decisions one noise sigma above the 50 % point, 256 decisions (comparator extracted)
      - 0.76 to 0.92
-     - 0.898
+     - 0.891
      -
      -
      -
    * - Share of the 512 decisions that differ from a noiseless comparator fed the same samples (comparator extracted)
      - at most 0.02
-     - 0.0156
+     - 0.002
      -
      -
      -
    * - Offset sigma of one input unit with its drain switch, 200 units at the integration operating point, reported (comparator extracted), stretch
      - reported
-     - 3.54, 3.84
+     - 6.5, 6.91
      -
      -
      -
@@ -214,28 +214,46 @@ what was simulated: the model, the extracted comparator with the other blocks as
      -
      -
      -
-     - 576
+     - 642
    * - Input-referred noise, rms, a .noise estimate, fast devices at 125 C and 1.08 V (at temp=125 vdd=1.08)
      - at most 1.2 mV
      -
      -
      -
-     - 0.269
+     - 0.433
+   * - Share of 200 batches of 200 instances of the offset equation, at the sample's measured sigmas, whose residual sigma is over 1 mV (model)
+     - at most 0.05
+     - 0.02, 0.015
+     - 0.035, 0.015
+     - 0.005, 0.01
+     - 0.025, 0.02
+   * - Input-referred noise, rms, a .noise estimate, at least the dither that the calibration counts need, cold corners (extracted core)
+     - at least 0.35 mV
+     -
+     -
+     - 0.447
+     - 0.352
+   * - Input-referred noise, rms, a .noise estimate, at least the dither that the calibration counts need, warm corners (extracted core)
+     - at least 0.45 mV
+     - 0.401
+     - 0.463
+     -
+     -
    * - Instances that end with resolved low, 200 model instances (model)
      - at most 0
-     - 1, 12
-     - 2, 23
-     - 0, 8
-     - 1, 13
+     - 0, 1
+     - 1, 0
+     - 0, 1
+     - 2, 2
    * - Latch-stage offset on nominal models, referred to the input, the mean of word 00001111's and its complement's 50 % points (comparator extracted)
      - within ±1 mV
      - 0
      -
      -
      -
-   * - Latch-stage offset sigma referred to the input, eight copies a sample, each the mean of a word and its complement (comparator extracted)
+   * - Latch-stage offset sigma referred to the input, sixteen copies a sample, each the mean of a word and its complement (comparator extracted)
      - at most 1.5 mV
-     - 1.21, 2.71
+     - 2.15, 1.73
      -
      -
-     - 1.15, 2.37
+     - 2.28, 1.73

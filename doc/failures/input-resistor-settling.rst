@@ -15,7 +15,11 @@ Fix: 0.5 um by 3 um (1.6 kOhm). The residue at slow_cold reads 0.049 mV and the 
 (``signoff sim`` of the word_change bench at slow_cold and the dither bench at typical on the drawn core).
 The noise that dithers the counts falls by less than 2 %, because the gate node stays near its kT/C.
 
-Still open: at the crossings of ``make crossings`` the residue is 0.25 mV with fast devices and slow
-passives and 0.12 mV the other way round, over the 0.1 mV line. It is listed in ``signoff/pending``. A
-smaller resistor trades it against the dither, and an earlier word change would need a change to the
-logic's timing, which the trip bench's calibration relies on.
+At the crossings of ``make crossings`` the residue was 0.25 mV with fast devices and slow passives and
+0.12 mV the other way round, over the 0.1 mV line. A smaller resistor traded it against the dither.
+
+Fixed by removing the input resistors. The dither now comes from a resistor on each unit's own gate,
+whose node is a few fF, so its time constant is far shorter than the 2 ns before the next edge (failure
+note "Unit gate dither against the slow_cold delay"). The crossings are now rows of their own
+configuration, ``signoff/dt_crossings.toml``, and read 0.001 and 0.031 mV on the extracted core
+(``signoff run signoff/dt_crossings.toml`` at commit 798719b).

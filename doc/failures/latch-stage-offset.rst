@@ -454,3 +454,70 @@ sensitivities above show what is left: the latch inputs' threshold and the cross
 and a gain where the latch decides of 4 to 5. On the new first stage the delay bench's gain_commit reads
 about 6 at typ and fast and 3.2 at slow (extracted core), and the model bench's figures in the datasheet
 give sigma_L by corner. The row stays open while it misses.
+
+On the new first stage, drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model bench run of the drawn new first stage (1.6 um by 0.25 um units, rhigh gate resistors)
+read sigma_L of 3.1 and 3.3 mV at typ, against 1.75 and 1.96 mV on its schematic. The sensitivities
+explain it. They were read as above, at typ on nominal models, with the extracted first stage in place of
+the schematic one (plain ngspice, the sensitivity deck's own copy of the probe's core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core at typ
+     - Latch input threshold (mV/mV)
+     - Cross-coupled PMOS length (mV/nm)
+     - Cross-coupled PMOS threshold (mV/mV)
+     - Delay slow_cold (ps)
+   * - Schematic
+     - 0.258
+     - 0.393
+     - not run
+     - 893
+   * - Extracted, first routing
+     - 0.361
+     - 0.529
+     - 0.716
+     - 974 to 978
+   * - Extracted, without dip and din wiring
+     - 0.253
+     - 0.370
+     - 0.516
+     - not run
+   * - Extracted, dip and din re-routed
+     - 0.287
+     - 0.422
+     - 0.573
+     - 951
+   * - Same, clkl last stage 1 um and 2 um
+     - 0.277
+     - 0.383
+     - 0.542
+     - 953
+   * - Same, clkl last stage 0.7 um and 1.4 um
+     - 0.264
+     - 0.344
+     - 0.500
+     - 959
+   * - Same, clkl last stage 0.5 um and 1 um (adopted)
+     - 0.240
+     - 0.292
+     - 0.452
+     - 984
+   * - First routing, latch inputs 8 um and dummies 4 um
+     - 0.301
+     - 0.331
+     - 0.483
+     - 1061
+
+The delays are from the delay bench's deck on the same netlists with the 3.8 um and 4 um rhigh of that time;
+the adopted 4.2 um reads 986 ps. The small units carry 40 % of the old units' current, so the drawn dip
+and din wiring slowed the first stage against the latch stage, and the latch then decided on its own PMOS more than on the first stage's
+differential. The coupling between dip and din, which counts twice for the differential, was 3.4 fF. The
+re-routed core has 0.7 fF there and 1.1 fF to the tail (failure note on the layout with gate resistors).
+A weak last stage of the clkl chain opens the latch tail after the first stage has integrated, which
+lowers every term and the core's power (245 to 186 uW at slow_cold) for 33 ps at slow_cold. Wider latch
+inputs lowered the PMOS terms too but took the delay over 1 ns. The sixteen-copy figures of the adopted
+core are in the datasheet.

@@ -1,5 +1,5 @@
-Residual offset sigma above 1 mV (open)
-=======================================
+Residual offset sigma above 1 mV (open at one corner and sample)
+================================================================
 
 The residual offset after calibration must stay at or below 1 mV sigma at every corner. On the
 schematic at typical and fast, the present core gives 0.86 to 1.04 mV in the model bench, with 5 to 10
@@ -193,3 +193,62 @@ figures of the final core are in the datasheet, from the run it names.
 Not fixed. The next step is the latch-stage offset itself (failure note "Latch-stage offset above its
 budget"), or attempt 3's smaller units, whose wider span tolerates a larger latch-stage offset, drawn and
 extracted.
+
+Fourth attempt: dither on each unit gate
+----------------------------------------
+
+The search on the offset equation over 200 batches of 200 instances showed that the dither is the
+strongest lever, then sigma_L, then the span of the words. The core now has a resistor on each unit's
+own gate in place of the input resistors, and units of 1.6 um by 0.25 um (sigma_unit 6.5 to 7.0 mV on the
+extracted core). The latch-stage offset was brought down on the drawn core by re-routing dip and din and
+by opening the latch tail after the first stage (failure notes "Unit gate dither against the slow_cold
+delay" and "Latch-stage offset above its budget").
+
+Model bench figures on the extracted core, samples 1 and 2 in each cell, from the sign-off run at commit
+798719b (``signoff run signoff/dapple_trip.toml``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sigma_unit (mV)
+     - sigma_L (mV)
+     - sigma_n (mV)
+     - Residual (mV)
+     - Unresolved
+     - Batches over 1 mV
+   * - typ
+     - 6.50, 6.91
+     - 2.15, 1.73
+     - 0.43, 0.42
+     - 0.21, 0.82
+     - 0, 1
+     - 2.0 %, 1.5 %
+   * - slow
+     - 6.57, 6.97
+     - 2.55, 1.86
+     - 0.50, 0.48
+     - 0.27, 0.21
+     - 1, 0
+     - 3.5 %, 1.5 %
+   * - slow_cold
+     - 6.46, 6.87
+     - 1.71, 1.18
+     - 0.46, 0.43
+     - 0.20, 0.18
+     - 0, 1
+     - 0.5 %, 1.0 %
+   * - fast
+     - 6.49, 6.92
+     - 2.28, 1.73
+     - 0.37, 0.37
+     - 0.88, 1.03
+     - 2, 2
+     - 2.5 %, 2.0 %
+
+Seven of the eight runs meet the row, and fast with sample 2 misses it by 3 %. Its population is one of the
+draws that the batch share counts: at its measured sigmas 2 % of batches of 200 lie over 1 mV, and this
+one holds two unresolved instances. The row stays open with this figure. More dither at fast needs a
+longer gate resistor, which takes the slow_cold delay from 986 ps toward its 1 ns row (991 ps and 0.359
+mV at fast with 4.6 um, ``signoff sim`` of delay and noise on a copy of the tree), so the remaining lever
+is the latch-stage offset of the drawn latch stage.

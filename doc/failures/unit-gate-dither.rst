@@ -386,13 +386,10 @@ core at every corner are in the datasheet, from the run it names.
 Still open
 ----------
 
-- The typ noise floor and the 850 ps slow_cold line are not met together by any size tried. The slow
-  integration comes from the gate's coupling to the tail and the drain, so the lever is outside this
-  block's sizes, for example a smaller tail swing at the clkc edge or the latch stage's own speed.
-- The extracted slow_cold delay (978 ps) is over the 950 ps line, and the integration line at slow_cold
-  (250 ps) is missed by the extracted core (329 ps with the 3.8 um rhigh), because the gate behind its
-  resistor follows the tail's fall. Most of the rest is the drawn dip and din wiring.
-- One instance of 200 is left unresolved at typ sample 1 and at fast with both samples, and the
-  latch-stage sigma reads 1.66 to 2.01 mV against its 1.5 mV row.
-- The model bench was not run at slow and slow_cold, and the ``paths``, ``agree``, ``dither`` and
-  ``trip`` benches were not run on this core.
+- The typ floor (0.45 mV) is missed at 0.401 mV on the extracted core, and the 950 ps line at slow_cold
+  at 986 ps. Every change that adds dither slows the slow_cold integration, because the gate behind its
+  resistor follows the tail's fall at the clkc edge and the drain's fall through Cgd.
+- The integration line at slow_cold (250 ps) is missed by the extracted core at 325.7 ps, for the same
+  reason.
+- The figures of the adopted core at every corner and sample are in the datasheet, from the run that it
+  names.

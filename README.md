@@ -10,8 +10,8 @@ Comparator with Stochastic Offset Voltage Detection Technique for Low-Power ADCs
 
 ```
 vrail ─► dt_divider ─ vdiv ──► dt_input_select ─ inp ─► dt_comparator ─ dip ─► dt_latch ─ outp ─► sg13g2 buffers ─► dt_calibration
-vref  ─►  three equal   ─ vcalp ─►  cal=0  inp=vdiv    ─ inn ─► rppd inputs,  ─ din ─►  latch stage  ─ outn ─►                    │ a[7:0] cal done resolved
-          RC sources    ─ vrefn ─►  cal=1  inp=vcalp,        ▲   8 unit NMOS,     ▲       and SR latch                            │
+vref  ─►  three equal   ─ vcalp ─►  cal=0  inp=vdiv    ─ inn ─► 8 unit NMOS,  ─ din ─►  latch stage  ─ outn ─►                    │ a[7:0] cal done resolved
+          RC sources    ─ vrefn ─►  cal=1  inp=vcalp,        ▲   gate rhigh,      ▲       and SR latch                            │
                                     inn=vrefn, inp=inn      │   gate and drain   │                                                │
                                                             │   switches         │                                                │
 clk ───► dt_clock_buffer ─ clkc (first stage) ──────────────┘                    │       sg13g2_lgcp_1 (enable = !done) ─ gclk ─────┘
@@ -22,32 +22,36 @@ outp is high when inp is above inn, which is when the rail is above its trip poi
 
 ## Results
 
-The comparator core (dt_comparator, with its two input resistors) is drawn by `layout/dt_comparator.py`,
-passes the kit's DRC and LVS, and every bench that uses it simulates its extracted netlist (capacitance
-only). The other blocks are schematics with estimated wire loads. The figures below are from the
-clean-clone CI run of `.ci/run` on commit 20a691c (`signoff run signoff/dapple_trip.toml`, the four
-corners, two mismatch seeds where a row draws mismatch). The datasheet (`doc/datasheet.rst`) has every row
-by corner.
+The comparator core (dt_comparator: the eight units with their gate resistors and switches, the tail and
+the precharge) is drawn by `layout/dt_comparator.py`, passes the kit's DRC and LVS, and every bench that
+uses it simulates its extracted netlist (capacitance only). The other blocks are schematics with
+estimated wire loads. The figures below are from the sign-off run at commit 798719b (`signoff run
+signoff/dapple_trip.toml`, the four corners, two mismatch samples where a row draws mismatch), whose
+netlists the later commits leave as they are. The datasheet (`doc/datasheet.rst`) has every row by
+corner.
 
 | Figure | Specification | Result | Source |
 |---|---|---|---|
-| Residual offset sigma after calibration, 200 instances, COUNT = 64 | at most 1 mV | seed 1: 0.09 to 0.48 mV at every corner; seed 2: 1.08 to 2.55 mV (open) | model, parameters from the extracted core |
-| Offset sigma before calibration | reported | 2.82 to 4.97 mV | model |
-| Rail trip-point error after calibration, typical, seeds 1 and 2 | within 4.5 mV | -0.66, +0.78 mV | transistors, core extracted |
-| Rail trip-point error, every corner, two seeds each | within 6 mV | -1.27 to +0.78 mV in all eight runs, every run resolved | transistors, core extracted |
-| Delay from the clock edge to the SR latch output at 1 mV | at most 1000 ps | 389 ps (fast) to 883 ps (slow_cold) | extracted core |
-| Input-referred noise, a .noise estimate | at most 1.2 mV rms | 0.20 mV (fast) to 0.29 mV (slow) | extracted core, estimate |
-| Power at 250 MHz after calibration, typical | at most 300 uW | 231.3, 228.8 uW | transistors, core extracted |
-| Offsets of eight held-out words, model against transistors | within 0.3 mV | 0.018, 0.033 mV | SystemVerilog model against the extracted core |
-| Offset drift of the calibrated word, 25 C to -40 C and 125 C | reported | 1.16, 0.34 mV | extracted core |
+| Residual offset sigma after calibration, 200 instances, COUNT = 64 | at most 1 mV | 0.18 to 0.88 mV in seven of eight corner-samples; fast, sample 2: 1.03 mV (open) | model, parameters from the extracted core |
+| Share of 200 batches of 200 instances over 1 mV, at the measured sigmas | at most 0.05 (own row) | 0.005 to 0.035 | model |
+| Offset sigma before calibration | reported | 5.33 to 5.87 mV | model |
+| Rail trip-point error after calibration, typical, samples 1 and 2 | within 4.5 mV | -0.53, +1.11 mV | transistors, core extracted |
+| Rail trip-point error, every corner, two samples each | within 6 mV | -1.08 to +1.25 mV in all eight runs, every run resolved | transistors, core extracted |
+| Delay from the clock edge to the SR latch output at 1 mV | at most 1000 ps | 462 ps (fast) to 986 ps (slow_cold) | extracted core |
+| Input-referred noise, a .noise estimate | at most 1.2 mV rms | 0.35 mV (fast) to 0.46 mV (slow) | extracted core, estimate |
+| Power at 250 MHz after calibration, typical | at most 300 uW | 217.1, 221.1 uW | transistors, core extracted |
+| Offsets of eight held-out words, model against transistors | within 0.3 mV | 0.013, 0.021 mV | SystemVerilog model against the extracted core |
+| Offset drift of the calibrated word, 25 C to -40 C and 125 C | reported | 0.49, 0.92 mV | extracted core |
 | Calibration time | at most 25 us | 17.94 us | logic bench around the model |
 | Logic bench failures, unknown outputs after reset | none | 0, 0 | Icarus |
 | Setup and hold slack of the routed logic, slow and fast, 5 % derate | not negative | +0.083 ns, +0.121 ns | OpenROAD flow, routed with no violation |
 
 Open rows and parts are listed in `signoff/pending`, which CI prints, and the run ends SIGNOFF OPEN. The
-largest open figure is the residual offset at seed 2, whose latch-stage offset sigma reads 2.2 to 3.5 mV
-against the 1.5 mV line that the calibration's coverage needs. The design review's findings and what closes
-each are in `doc/design_review.rst`, and the failures met on the way are in `doc/failures/`.
+residual row misses only at fast with sample 2, whose population holds two unresolved instances; at its
+measured sigmas 2 % of 200-instance populations lie over 1 mV. The latch-stage offset (1.2 to 2.6 mV by
+corner, sixteen copies a sample) is over its 1.5 mV row, and the typ dither floor is missed. The design
+review's findings and what closes each are in `doc/design_review.rst`, and the failures met on the way
+are in `doc/failures/`.
 
 ## Blocks
 
@@ -82,7 +86,8 @@ make test    # the project's own tests
 
 `make signoff` runs the whole sign-off of the channel, as CI does after the tests (`.ci/run`), which also
 runs `signoff run signoff/dt_comparator.toml` for the drawn core (DRC, LVS, extraction and its integration
-row). `make layout` writes the core's GDS to `build/layout/`, `make kit-rules` measures the latch-up tie
+row) and `signoff run signoff/dt_crossings.toml` for the word change at the crossings of passives and
+transistors. `make layout` writes the core's GDS to `build/layout/`, `make kit-rules` measures the latch-up tie
 distance and the wide-line spacing on it, and `make crossings` runs the short benches with the passives and
 the transistors at opposite ends of their ranges. `make flow` takes the calibration logic through the kit's
 OpenROAD flow to a routed block in `build/flow/` and prints its slack, and `make plots` redraws the
