@@ -10,7 +10,7 @@ xpre_n din clkc vdd vdd sg13_lv_pmos w=1u l=0.13u
 * falling dip and din kicked the weaker line further through the drain switches and left a
 * nominal offset of -0.5 mV.
 
-* The calibration counts are dithered by the kT/C of each unit's own gate, which sits behind an rppd
+* The calibration counts are dithered by the kT/C of each unit's own gate, which sits behind a resistor
 * between the gate switches (node gs_i) and the gate (g_i). Each unit's noise is independent, and its
 * few fF give far more than the shared input node did. A longer resistor adds dither but holds the gate
 * more loosely against the tail's fall and the drain's fall through Cgd, so the integration slows.
@@ -26,7 +26,7 @@ xg0pp inp a0b gs0 vdd sg13_lv_pmos w=2.4u l=0.13u    ; channel charge about equa
 xg0nn inn a0b gs0 vss sg13_lv_nmos w=2u l=0.13u
 xg0np inn a0t gs0 vdd sg13_lv_pmos w=2.4u l=0.13u
 xrg0 gs0 g0 vss rhigh w=0.5u l=4.2u    ; 14 kOhm (12 to 20 over the corners), an RC near the integration time; a 30 um rppd doubled the drawn core's height and its tail and clock wiring
-xu0 d0 g0 tail vss sg13_lv_nmos w=1.6u l=0.25u     ; 0.4 um2 gives about 6 mV, a wider span of words
+xu0 d0 g0 tail vss sg13_lv_nmos w=1.6u l=0.25u     ; 0.4 um2 gives about 6.5 mV, a wider span of words
 xd0p dip a0t d0 vss sg13_lv_nmos w=0.8u l=0.13u    ; half the unit width, less load on dip and din
 xd0n din a0b d0 vss sg13_lv_nmos w=0.8u l=0.13u
 

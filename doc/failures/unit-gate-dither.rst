@@ -354,10 +354,11 @@ last three rows were made in the same netlist before they went into the schemati
 
 The small units carry 40 % of the old units' current, so the same wiring on dip and din costs them
 2.5 times the time. The adopted core has the clkc driver doubled in ``dt_clock_buffer``, a 16 um tail in
-eight fingers, and rhigh gate resistors of 0.5 um by 4 um (13 kOhm at typ, 11 kOhm at fast and 19 kOhm
-at slow_cold, where rhigh's negative temperature coefficient lengthens the gate's time constant). The
-resistor length sets the trade between the fast corner's dither and the slow_cold delay on the
-extraction:
+eight fingers, and rhigh gate resistors whose length sets the trade between the fast corner's dither and
+the slow_cold delay on the extraction. rhigh's negative temperature coefficient lengthens the gate's time
+constant at slow_cold (20 kOhm against 14 kOhm at typ for 4.2 um). The first two rows below are on the
+first routing, the others after dip and din were re-routed and the latch tail's clock was given a weak
+last stage (failure note "Latch-stage offset above its budget"):
 
 .. list-table::
    :header-rows: 1
@@ -367,21 +368,37 @@ extraction:
      - Noise fast (mV)
      - Noise slow_cold (mV)
      - Noise typ (mV)
-   * - 3.8 um
+   * - 3.8 um, first routing
      - 974
      - 0.348
      - 0.452
      - 0.399
-   * - 4.0 um (adopted)
+   * - 4.0 um, first routing
      - 978
      - 0.352
      - 0.453
      - not run
+   * - 4.0 um, re-routed, weak clkl stage
+     - 984
+     - 0.349
+     - 0.446
+     - 0.397
+   * - 4.2 um, re-routed, weak clkl stage (adopted)
+     - 986
+     - 0.353
+     - 0.447
+     - 0.401
+   * - 4.6 um, re-routed, weak clkl stage
+     - 991
+     - 0.359
+     - 0.449
+     - not run
 
-Both are from ``signoff sim signoff/dapple_trip.toml delay noise`` on the extracted core. The 3.8 um core
-misses the fast floor (0.35 mV) and the 4 um core meets it by 0.002 mV. Neither meets the 950 ps line
-at slow_cold that the drawn latch stage needs, nor the typ floor (0.45 mV). The figures of the adopted
-core at every corner are in the datasheet, from the run it names.
+All are from ``signoff sim signoff/dapple_trip.toml delay noise`` on the extracted core, the adopted row
+from the sign-off run at commit 798719b. The weak clkl stage lets the first stage integrate longer, which
+averages more of the gate noise, so it cost a little dither that the 4.2 um resistor gives back. The
+adopted core meets the fast floor (0.35 mV) by 0.003 mV and misses the typ floor (0.45 mV) and the 950 ps
+line at slow_cold.
 
 Still open
 ----------
