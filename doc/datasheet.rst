@@ -483,13 +483,15 @@ Metal1 against 0.22 um).
 Run time
 --------
 
-Wall time of each bench's runs in the run named above, which shared 8 cores, from ``benches/wall_times.py``
-as CI prints it. A run's wall time counts the time it waited for a core, so the totals overstate the
-core time of a loaded run. The channel's rows took 2771 s against an aim of 30 minutes for the whole of
-``.ci/run``, and the runs add up to about 320 minutes against about 240 aimed. The agree and paths runs
-(1260 s and 898 s) are over the 12-minute line. The model bench's sixteen-copy latch-stage probe takes
-360 to 480 core-seconds a run (``latch_probe_core_s``), about twice the eight-copy probe, and no other bench
-has paid for it yet. Both are open in ``signoff/pending``.
+Wall time of each bench's runs in the clean-clone CI run of ``.ci/run`` at be91ca1, whose netlists and
+figures are those of the run named above, from ``benches/wall_times.py`` as CI prints it. The runs shared
+8 cores, and a run's wall time counts the time it waited for a core, so the totals overstate the core time
+of a loaded run. The whole of ``.ci/run`` took 3285 s against an aim of 30 minutes: the project's tests,
+the channel's rows (2417 s), its three planted faults (700 s), the drawn core's own run and the crossings.
+The runs add up to about 286 minutes against about 240 aimed. The agree and model runs (998 s and 749 s)
+are over the 12-minute line. The model bench's sixteen-copy latch-stage probe takes 360 to 480
+core-seconds a run (``latch_probe_core_s``), about twice the eight-copy probe, and no other bench has paid
+for it yet. Both are open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -498,35 +500,35 @@ has paid for it yet. Both are open in ``signoff/pending``.
      - Runs
      - Longest (s)
      - Total (s)
-   * - trip
-     - 8
-     - 849
-     - 5841
    * - model
      - 9
-     - 659
-     - 5404
+     - 749
+     - 5839
+   * - trip
+     - 8
+     - 699
+     - 4955
    * - paths (three workers a run)
      - 5
-     - 898
-     - 4185
+     - 701
+     - 3189
    * - agree (two workers a run)
      - 2
-     - 1260
-     - 2515
+     - 998
+     - 1982
    * - dither
      - 1
-     - 475
-     - 475
-   * - word_change
-     - 1
-     - 372
-     - 372
+     - 381
+     - 381
+   * - word_change, at slow_cold and at the two crossings
+     - 3
+     - 261
+     - 457
    * - flow
      - 1
-     - 176
-     - 176
-   * - divider, divider_mc, delay, noise, switch, logic
-     - 21
-     - 20
-     - 194
+     - 150
+     - 150
+   * - divider, divider_mc, delay, noise, switch, logic, integration
+     - 22
+     - 23
+     - 186
