@@ -7,7 +7,6 @@ import math
 import os
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -533,8 +532,7 @@ def main():
         figures = path_difference(environment, arguments.workers)
     else:
         figures = agreement(environment, arguments.workers)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["core_seconds"] = usage.ru_utime + usage.ru_stime
+    figures["core_seconds"] = measure.child_core_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

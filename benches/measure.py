@@ -4,6 +4,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -487,6 +488,12 @@ def run_bench(name, main, errors):
     except errors as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def child_core_seconds():
+    """User and system seconds of every finished child process, the ngspice and Icarus runs among them."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_ngspice(deck, folder, name, failure=NGSPICE_FAILURE):

@@ -3,7 +3,6 @@
 
 import os
 import pathlib
-import resource
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -38,11 +37,6 @@ class BenchError(RuntimeError):
 
 # transistor benches
 
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def transistor_parameters(environment):
     folder = pathlib.Path(environment["SIGNOFF_DIR"])
     header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
@@ -52,10 +46,10 @@ def transistor_parameters(environment):
     units, transconductance = unit_mc.unit_currents(folder, header, netlist, level)
     vn = noise.fixture_noise(folder, header, netlist, level, integration_time)
 
-    before = child_seconds()
+    before = measure.child_core_seconds()
     points = latch_offset.ramp_passes(environment, LATCH_STEPS)
     latch_sigma, latch_mean = latch_offset.spread(latch_offset.latch_offsets(points))
-    probe_seconds = child_seconds() - before
+    probe_seconds = measure.child_core_seconds() - before
 
     thresholds, _, law, worst = delay_overdrive.delay_fit(folder, header, netlist)
 
