@@ -1,8 +1,8 @@
 * DAPPLE-TRIP clock buffer
 .subckt dt_clock_buffer clk clkc clkl vdd vss
 * in-phase path to the first-stage tail
-* Twice the latch path's drive, because the drawn clkc line across the array carries about 25 fF
-* beside the tail's 16 um of gate. Half of it cost 39 ps at slow_cold.
+* Drive doubled, because the drawn clkc line across the array carries about 25 fF beside the tail's
+* 16 um of gate. Half of it cost 39 ps at slow_cold.
 xn1 c1 clk vss vss sg13_lv_nmos w=2u l=0.13u
 xp1 c1 clk vdd vdd sg13_lv_pmos w=4u l=0.13u
 xn2 clkc c1 vss vss sg13_lv_nmos w=4u l=0.13u
