@@ -119,28 +119,6 @@ class Schedule:
 
 # stimulus
 
-def steps(schedule, values, delay, edge):
-    """PWL that moves to each cycle's value a little after the falling edge before its decision."""
-    points = [(0.0, values[0])]
-    for cycle in range(1, schedule.cycles):
-        if values[cycle] != values[cycle - 1]:
-            change = schedule.edge(cycle) - PERIOD / 2 + delay
-            points += [(change, values[cycle - 1]), (change + edge, values[cycle])]
-    return "pwl(" + " ".join(f"{time:.6e} {value:.10g}" for time, value in points) + ")"
-
-
-def wrap(line, width=100):
-    lines, current = [], ""
-    for word in line.split(" "):
-        if current and len(current) + len(word) + 1 > width:
-            lines.append(current)
-            current = "+ " + word
-        else:
-            current = f"{current} {word}" if current else word
-    lines.append(current)
-    return "\n".join(lines)
-
-
 def stop_time(schedule):
     return schedule.edge(schedule.cycles) + PERIOD / 4
 
@@ -158,23 +136,23 @@ def stimulus(schedule, environment, temperature=None, front_end=None):
         planted = [value * 1e-3 for value in schedule.planted]
         lines += [
             "* differential staircase about the reference, planted series offset",
-            wrap("vinp inpsrc 0 " + steps(schedule, [common + v / 2 for v in differential], INPUT_DELAY, INPUT_EDGE)),
-            wrap("vinn innsrc 0 " + steps(schedule, [common - v / 2 for v in differential], INPUT_DELAY, INPUT_EDGE)),
-            wrap("vplant inp inpline " + steps(schedule, planted, INPUT_DELAY, INPUT_EDGE)),
+            measure.wrap("vinp inpsrc 0 " + measure.steps(schedule, [common + v / 2 for v in differential], INPUT_DELAY, INPUT_EDGE)),
+            measure.wrap("vinn innsrc 0 " + measure.steps(schedule, [common - v / 2 for v in differential], INPUT_DELAY, INPUT_EDGE)),
+            measure.wrap("vplant inp inpline " + measure.steps(schedule, planted, INPUT_DELAY, INPUT_EDGE)),
         ]
     else:
         if front_end not in ("normal", "cal"):
             raise BenchError(f"unknown front-end mode {front_end!r}")
         lines += [
             "* differential staircase in the inp line",
-            wrap("vstair inp inpselect " + steps(schedule, differential, INPUT_DELAY, INPUT_EDGE)),
+            measure.wrap("vstair inp inpselect " + measure.steps(schedule, differential, INPUT_DELAY, INPUT_EDGE)),
             f".param cal_level={vdd if front_end == 'cal' else 0.0:g}",
         ]
 
     lines += ["", "* word lines"]
     for unit in range(measure.UNITS):
         levels = [vdd if word >> unit & 1 else 0.0 for word in schedule.words]
-        lines.append(wrap(f"vword{unit} word{unit} 0 " + steps(schedule, levels, 0.0, WORD_EDGE)))
+        lines.append(measure.wrap(f"vword{unit} word{unit} 0 " + measure.steps(schedule, levels, 0.0, WORD_EDGE)))
     lines += ["", f".param t_stop={stop_time(schedule):.6e}", f".param run_temp={temperature:g}", ""]
     return "\n".join(lines)
 

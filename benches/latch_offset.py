@@ -8,7 +8,6 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import agree  # noqa: E402
 import measure  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -26,9 +25,9 @@ COARSE_SPAN = 16.0
 STEPS = [4.0, 0.8, 0.16]
 MOVES = 2
 
-# timing of latch_offset.sp, whose clock is that of agree.sp, so the PWL helpers are shared
-PERIOD = agree.PERIOD
-FIRST_EDGE = agree.FIRST_EDGE
+# clock of latch_offset.sp
+PERIOD = 4e-9
+FIRST_EDGE = 2e-9
 INPUT_DELAY = 250e-12
 INPUT_EDGE = 100e-12
 WORD_EDGE = 200e-12
@@ -88,14 +87,14 @@ def stimulus(schedule, vdd, common):
     lines = ["* word lines, changed on the falling edge"]
     for unit in range(measure.UNITS):
         levels = [vdd if word >> unit & 1 else 0.0 for word in schedule.words]
-        lines.append(agree.wrap(f"vword{unit} word{unit} 0 " + agree.steps(schedule, levels, 0.0, WORD_EDGE)))
+        lines.append(measure.wrap(f"vword{unit} word{unit} 0 " + measure.steps(schedule, levels, 0.0, WORD_EDGE)))
     lines.append("* differential staircases about the reference")
     for copy, row in enumerate(schedule.levels):
         differential = [level * 1e-3 for level in row]
-        lines.append(agree.wrap(f"vinp{copy} inpsrc{copy} 0 "
-                          + agree.steps(schedule, [common + v / 2 for v in differential], INPUT_DELAY, INPUT_EDGE)))
-        lines.append(agree.wrap(f"vinn{copy} innsrc{copy} 0 "
-                          + agree.steps(schedule, [common - v / 2 for v in differential], INPUT_DELAY, INPUT_EDGE)))
+        lines.append(measure.wrap(f"vinp{copy} inpsrc{copy} 0 "
+                          + measure.steps(schedule, [common + v / 2 for v in differential], INPUT_DELAY, INPUT_EDGE)))
+        lines.append(measure.wrap(f"vinn{copy} innsrc{copy} 0 "
+                          + measure.steps(schedule, [common - v / 2 for v in differential], INPUT_DELAY, INPUT_EDGE)))
     lines.append(f".csparam t_stop={schedule.stop():.6e}")
     return "\n".join(lines) + "\n"
 

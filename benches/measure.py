@@ -316,6 +316,30 @@ def fine_window(coarse, coarse_step, fine_step, margin=None):
 
 # offset model of a word
 
+def steps(schedule, values, delay, edge):
+    """PWL that moves to each cycle's value a little after the falling edge before its decision."""
+    points = [(0.0, values[0])]
+    for cycle in range(1, schedule.cycles):
+        if values[cycle] != values[cycle - 1]:
+            half_period = (schedule.edge(cycle) - schedule.edge(cycle - 1)) / 2
+            change = schedule.edge(cycle) - half_period + delay
+            points += [(change, values[cycle - 1]), (change + edge, values[cycle])]
+    return "pwl(" + " ".join(f"{time:.6e} {value:.10g}" for time, value in points) + ")"
+
+
+def wrap(line, width=100):
+    """A long source line split into SPICE continuation lines."""
+    lines, current = [], ""
+    for word in line.split(" "):
+        if current and len(current) + len(word) + 1 > width:
+            lines.append(current)
+            current = "+ " + word
+        else:
+            current = f"{current} {word}" if current else word
+    lines.append(current)
+    return "\n".join(lines)
+
+
 def word_signs(word):
     """+1 for a unit on the inp side (a_i high), -1 on the inn side."""
     if not 0 <= word < 1 << UNITS:

@@ -672,3 +672,23 @@ def test_model_offsets_fail_on_a_garbled_line(tmp_path):
         measure.printed_figures("offset_0f_mv = 1.0\n", ["offset_0f_mv", "offset_17_mv"], "text")
     with pytest.raises(measure.MeasurementError):
         measure.printed_figures("offset_0f_mv = 1.0\noffset_0f_mv = 1.0\n", ["offset_0f_mv"], "text")
+
+
+class _Cycles:
+    cycles = 3
+
+    @staticmethod
+    def edge(cycle):
+        return 2e-9 + cycle * 4e-9
+
+
+def test_steps_move_half_a_period_before_each_decision():
+    text = measure.steps(_Cycles, [0.0, 0.5, 0.5], 250e-12, 100e-12)
+    values = [float(value) for value in text[4:-1].split()]
+    assert values == pytest.approx([0.0, 0.0, 4.25e-9, 0.0, 4.35e-9, 0.5], abs=1e-15)
+
+
+def test_wrap_continues_long_lines():
+    lines = measure.wrap("v1 a 0 " + " ".join(["1.0"] * 60), width=40).split("\n")
+    assert all(len(line) <= 40 for line in lines)
+    assert all(line.startswith("+ ") for line in lines[1:])
