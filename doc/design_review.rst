@@ -10,8 +10,11 @@ benches and pending list and the logs of one clean-clone CI run. M1 to M4 were
 found when the model bench, the logic bench and the flow first ran. D1 to D9
 come from the review of the drawn core, which read one clean-clone CI run, the
 netlists, the model bench and the failure notes, and ran the search on the offset
-equation over 200 batches of 200 instances at each design point.
-A case marked open is listed in ``signoff/pending``.
+equation over 200 batches of 200 instances at each design point. E1 to E15 come
+from the review of the dithered core, which read one clean-clone CI run, the
+netlists, the failure notes and the delay bench's waveforms, probed the schematic
+on a scratch copy, and ran the search on the offset equation at the measured
+figures. A case marked open is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +54,7 @@ A case marked open is listed in ``signoff/pending``.
      - CI did not fit in 30 minutes.
      - serious
      - The trip run ends at the first high outp on the ramp, and its solver tolerance is 1e-3. CI prints every bench's wall time.
-     - ``benches/wall_times.py`` in ``.ci/run``.
+     - ``.ci/run`` prints the CPU seconds of every bench (see E3).
    * - R7
      - A staircase offset measurement had no resolution for a 0.3 mV agreement.
      - serious
@@ -197,3 +200,78 @@ A case marked open is listed in ``signoff/pending``.
      - serious
      - The delay bench prints the first stage's peak gain and its lag to the split at every corner. The gain is judged by the sensitivity of the 50 % point to a latch input's threshold.
      - Delay bench figures ``gain_peak`` and ``peak_lag_ps`` at every corner and the crossing. The sensitivity tables are in the failure note on the latch-stage offset, at typ and slow for the core before, and at typ on the drawn new first stage.
+   * - E1
+     - The latch opens on an inverter chain's time while the first stage's peak moves the other way with temperature: the split comes 133 ps before the peak at slow_cold and 208 ps after it at slow, and sigma_L is largest at slow (2.55 mV), where no row judged it.
+     - serious
+     - Not built yet. The timing of the latch's decision is to come from the first stage itself, after the sensitivities of sigma_L at slow are measured.
+     - Open. ``latch_offset_sigma`` is judged at typ and fast; the model bench prints sigma_L at every corner from its sixteen copies.
+   * - E2
+     - The slow corners read 970 and 986 ps against the 1 ns row while the latch stage still carries estimated wire loads.
+     - serious
+     - Not built yet. The budget is 900 ps at slow and slow_cold on the extracted core with estimated latch loads, so that the drawn latch stage stays within 950 ps.
+     - Open, ``slow_cold_delay_budget`` in ``signoff/pending``; row ``delay_1mv`` at every corner.
+   * - E3
+     - CI took 269 CPU-minutes, so a 2-core machine would need at least 135 minutes against CI's 120.
+     - serious
+     - Shorter benches with every row, corner, sample and fault kept: see the failure note "CI time on two cores". Benches that start their own ngspice workers size them from the cores present.
+     - ``.ci/run`` prints the whole run's CPU minutes and the CPU seconds of every bench, sampled from ``/proc`` (``benches/cpu_times.py``, ``tests/test_cpu_times.py``). The datasheet's run-time table is in CPU minutes. ``tests/test_agree_workers.py`` checks that two worker counts give the same figures.
+   * - E4
+     - Every residual over 0.3 mV is one or two unresolved instances that keep their starting word.
+     - moderate
+     - Not built yet: the datasheet is to state what an unresolved part keeps and what ``resolved`` tells the LDO controller.
+     - Open. Rows ``residual_offset_sigma`` and ``model_unresolved``.
+   * - E5
+     - Timing the latch's split at the first stage's peak would cost slow_cold about 90 ps.
+     - serious
+     - Not built yet. The split need not sit on the peak. The timing is set from slow_cold's delay first.
+     - Open. The delay bench prints the peak, the gain at the split and their lag at every corner.
+   * - E6
+     - A latch tail opened only by a crossing of dip or din gives no decision when the inputs are out of range.
+     - moderate
+     - Not built yet. The clock stays as a backstop if such a tail is chosen, and the datasheet is to state that the reference is settled before reset release.
+     - Open. The logic bench's stuck and silent cases cover the logic's side.
+   * - E7
+     - One replica unit carries its own mismatch into the timing.
+     - serious, for that option
+     - No replica is used today.
+     - Open until a timing option is chosen.
+   * - E8
+     - A small MOS tail capacitor stops the integration at a level set by overdrive and drain capacitance.
+     - serious, for that option
+     - No tail capacitor is used today.
+     - Open until a timing option is chosen.
+   * - E9
+     - A tail capacitor in series leaves the DC benches without current.
+     - serious, for that option
+     - No tail capacitor is used today.
+     - Open until a timing option is chosen.
+   * - E10
+     - Eight units leave the 70 words too sparse where the latch-stage offset pushes the target: about one unresolved instance a batch and 0.5 to 6.5 % of batches over 1 mV.
+     - serious
+     - Not built yet: ten units, five a side, 252 words.
+     - Open. Rows ``residual_offset_sigma``, ``model_unresolved`` and ``residual_batch_share``.
+   * - E11
+     - Five units a side would average the gate dither down by 0.894.
+     - serious
+     - Not built yet: each gate resistor is to scale with the side count and against the gate capacitance.
+     - Open. The noise rows at four corners and the crossing.
+   * - E12
+     - A quick word set within 300 cycles leaves 2 to 5 % of parts on their starting word.
+     - serious
+     - Not built yet: a complement-closed quick set for the trip row, chosen by a pin at reset release.
+     - Open. The trip rows at every corner and sample.
+   * - E13
+     - Ten units drawn narrower would put slow_cold over 1 ns.
+     - serious
+     - Not built yet: the unit is to shrink by length, not width.
+     - Open. Row ``delay_1mv`` at every corner.
+   * - E14
+     - The side count is written as a literal 4 in the model, the equation search and the offset fit, and a half-done move to ten bits passes quietly. The noise fixture's response goes to zero for a word with gates 0 and 4 on one side.
+     - serious
+     - Not built yet: one unit count in each file, and a noise fixture that names its gates from the word and refuses a zero response.
+     - Open.
+   * - E15
+     - Falling-edge outputs of the logic lose the flow's 83 ps once the word set and COUNT become muxes.
+     - serious
+     - Not built yet: ``advance`` and ``finishing`` are to be registered on the rising edge.
+     - Open. The flow's slack rows.
