@@ -5,24 +5,25 @@ DAPPLE-TRIP rail trip point after calibration
 .include ../circuits/dt_latch.sp
 .include ../circuits/dt_clock_buffer.sp
 
-.param t_release=321n t_cal_end=1460n t_rail_up=1470n t_rail_set=1520n t_ramp=2270n t_stop=4270n
-* The ramp starts 750 ns after the rail is set, ten vdiv time constants at slow (73 ns), and 10 mV
-* below the rail's nominal level. A trip point below the ramp's start fails the run.
-.param rail_start={vrail-10m} ramp_rate=10m
+.param t_release=41n t_cal_end=1180n t_ramp=1940n t_stop=3590n
+* The select's switching when cal falls moves inp by about 25 mV, so the ramp starts 760 ns later,
+* more than ten vdiv time constants at slow (73 ns). It starts 6.5 mV below the rail's nominal level,
+* past the trip error limit, and a trip point below the ramp's start fails the run.
+.param rail_start={vrail-6.5m} ramp_rate=10m
 
 * supplies and references
 vdd vdd 0 {vdd}
 vss vss 0 0
 vrefsrc ref_source 0 {vref}
 rref ref_source vref 1k
-* rail at 0 V while calibrating, then up, flat for the power window, and a 10 mV/us ramp
-vrail rail_source 0 pwl(0 0 {t_rail_up} 0 {t_rail_set} {rail_start} {t_ramp} {rail_start} {t_stop} {rail_start+ramp_rate*(t_stop-t_ramp)*1e6})
+* rail flat through calibration and the power window, then a 10 mV/us ramp
+vrail rail_source 0 pwl(0 {rail_start} {t_ramp} {rail_start} {t_stop} {rail_start+ramp_rate*(t_stop-t_ramp)*1e6})
 rrail rail_source vrail 10
 
 * bench clock and reset
 vclk clk_source 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
 rclk clk_source clk 200
-* reset held for 80 cycles, so vcalp and inp settle after cal rises at the first edge
+* reset held for 10 cycles, so vcalp and inp settle after cal rises at the first edge
 vreset reset_source 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd})
 rreset reset_source rst_n 1k
 creset rst_n 0 5f
@@ -76,7 +77,10 @@ btrip trip_flag 0 v = (time > {t_ramp}) ? v(outp)/{vdd} : 0
 .control
 save clk vrail outp outn cal done resolved trip_flag a0 a1 a2 a3 a4 a5 a6 a7 inp inn vdd#branch vrail#branch
 stop when v(trip_flag) > 0.5
-tran 100p $&t_stop
+* ngspice lowers trtol from 7 to 1 when the circuit holds XSPICE devices, which shortens every time
+* step, so we set it back. A 1 ns maximum step lets the solver stride the quiet part of each cycle.
+set xtrtol=7
+tran 100p $&t_stop 0 1n
 meas tran t_cal_fall when v(cal)=$&vhalf fall=1
 meas tran t_done when v(done)=$&vhalf rise=1
 meas tran t_trip when v(trip_flag)=0.5 rise=1
