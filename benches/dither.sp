@@ -41,7 +41,7 @@ xbn outn_buf outn vdd vss sg13g2_buf_2
 .option method=gear reltol=1e-4
 .control
 save clk outp outn
-tran 20p $&t_stop
+tran 100p $&t_stop
 write dither.raw clk outp outn
 quit 0
 .endc
