@@ -40,14 +40,16 @@ xbn outn_buf outn vdd vss sg13g2_buf_2
 
 * Against 10 ps steps or reltol 1e-5, this setting moves every word's 50 % point by about the same
 * 0.3 mV, which the fit takes into the latch offset, and word differences agree within 0.04 mV.
-* Longer steps, reltol 1e-3 or trap make the 50 % point wander from pass to pass.
+* Longer print steps, reltol 1e-3 or trap make the 50 % point wander from pass to pass. The internal
+* step may grow to 200 ps where nothing switches. Against a 20 ps limit no decision of the 0.01 mV
+* pass changed, and 50 % points read with 0.002 mV steps moved by 0.002 mV at most.
 .options method=gear reltol=1e-4
 .csparam t_stop={t_stop}
 .csparam run_temp={run_temp}
 .control
 save clk outp outn
 option temp=$&run_temp
-tran 20p $&t_stop
+tran 20p $&t_stop 0 200p
 write agree.raw clk outp outn
 quit 0
 .endc

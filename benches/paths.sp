@@ -56,6 +56,7 @@ iprobediv 0 vdiv dc 0 ac 1
 iprobecalp 0 vcalp dc 0 ac 0
 iproberefn 0 vrefn dc 0 ac 0
 
+* time steps as in agree.sp
 .options method=gear reltol=1e-4
 .csparam t_stop={t_stop}
 .csparam run_temp={run_temp}
@@ -84,9 +85,9 @@ ac dec 20 100k 1g
 let z3 = vm(vrefn)[0]/sqrt(2)
 meas ac f_refn when vm(vrefn)=$&z3
 
-save clk outp outn inp inn inpselect
-tran 20p $&t_stop
-write paths.raw clk outp outn inp inn inpselect
+save clk outp outn inn inpselect
+tran 20p $&t_stop 0 200p
+write paths.raw clk outp outn inn inpselect
 quit 0
 .endc
 .end
