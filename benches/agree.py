@@ -38,9 +38,10 @@ STEPS = [2.4, 0.3, 0.05, 0.01]
 MINIMUM_MARGIN = 0.03
 MOVES = 2
 
-# Runs of one pass go to parallel ngspice workers, one folder and one thread each.
-WORKERS = 4
-WORDS_PER_RUN = 6
+# Runs of one pass go to parallel ngspice workers, one folder and one thread each. Sign-off runs
+# other bench runs beside this one, so the bench takes half the cores it may use, at least one.
+# Eleven sections a run make two runs a pass and spend fewer cycles on lead-ins.
+WORDS_PER_RUN = 11
 
 # bench timing, as in agree.sp and paths.sp
 PERIOD = 4e-9
@@ -50,9 +51,11 @@ INPUT_EDGE = 100e-12
 WORD_EDGE = 200e-12
 SETTLE_CYCLES = 1
 # The first decisions after the operating point dither whatever the level, so every run opens with
-# this many cycles at its first level.
-LEAD_CYCLES = 10
+# this many cycles at its first level. One was too few, and two or three gave a 0.01 mV pass the
+# same decisions as ten.
+LEAD_CYCLES = 5
 SAMPLE_LEAD = 100e-12
+CLOCK_TAIL = 100e-12
 
 # front-end paths
 # On nominal models every word with four units a side is the same circuit up to the order of the
@@ -60,8 +63,10 @@ SAMPLE_LEAD = 100e-12
 PATH_WORDS = [0x0F]
 RAIL_GAIN = 1.5
 # The core alone on 100 Ohm places each word's window, and one front-end staircase a word, mode and
-# direction reads the offset within half a step.
-PATH_WINDOW = 1.0
+# direction reads the offset within half a step. In normal mode the window is also moved by the rail
+# input that the probe reads. 0.7 mV either side holds a path difference and hysteresis of three
+# times the limit, and a staircase that misses is moved on and run again.
+PATH_WINDOW = 0.7
 PATH_STEP = 0.04
 PATH_DIRECTIONS = {"normal": ("rising", "falling"), "cal": ("rising",)}
 # Every run through the front end starts with its word and holds the first level for 10 source time
@@ -79,6 +84,10 @@ FAILURE = re.compile(r"error|abort|too small|singular", re.IGNORECASE)
 
 class BenchError(RuntimeError):
     pass
+
+
+def machine_workers():
+    return max(1, len(os.sched_getaffinity(0)) // 2)
 
 
 class Schedule:
@@ -120,7 +129,8 @@ class Schedule:
 # stimulus
 
 def stop_time(schedule):
-    return schedule.edge(schedule.cycles) + PERIOD / 4
+    # just past the clock edge that ends the last decision, which read_decisions counts
+    return schedule.edge(schedule.cycles) + CLOCK_TAIL
 
 
 def stimulus(schedule, environment, temperature=None, front_end=None):
@@ -216,14 +226,7 @@ def front_end_readings(name, schedule, environment, front_end):
     if settle * PERIOD < SOURCE_SETTLE * used:
         raise BenchError(f"{name}: {settle} settle cycles are fewer than {SOURCE_SETTLE} source time "
                          f"constants of {used * 1e9:.1f} ns")
-
-    log = (folder / "paths.log").read_text(errors="replace")
-    levels = {}
-    for key in ("rail_dc", "ref_dc"):
-        match = re.search(rf"(?m)^{key}\s*=\s*(\S+)", log)
-        if not match:
-            raise BenchError(f"{name}: no {key} in paths.log")
-        levels[key] = float(match[1])
+    rail = rail_input(folder)
 
     plot = measure.read_plot(folder / "paths.raw", "transient")
     first = settle - PIN_CYCLES
@@ -232,9 +235,19 @@ def front_end_readings(name, schedule, environment, front_end):
     window = (schedule.edge(first), schedule.edge(settle))
     front = plot.vector("inpselect") - plot.vector("inn")
     mean, sampled = measure.cycle_mean_and_edge(plot.time, front, window, PERIOD)
-    # the channel's own input in normal mode, 2/3 of the rail pin against the reference pin
-    rail_input = 1e3 * (levels["rail_dc"] / RAIL_GAIN - levels["ref_dc"])
-    return {"tau": taus, "pin_mean_mv": 1e3 * mean, "pin_edge_mv": 1e3 * sampled, "rail_input_mv": rail_input}
+    return {"tau": taus, "pin_mean_mv": 1e3 * mean, "pin_edge_mv": 1e3 * sampled, "rail_input_mv": rail}
+
+
+def rail_input(folder):
+    """The channel's own input in normal mode, 2/3 of the rail pin against the reference pin, in mV."""
+    log = (folder / "paths.log").read_text(errors="replace")
+    levels = {}
+    for key in ("rail_dc", "ref_dc"):
+        match = re.search(rf"(?m)^{key}\s*=\s*(\S+)", log)
+        if not match:
+            raise BenchError(f"{folder.name}: no {key} in paths.log")
+        levels[key] = float(match[1])
+    return 1e3 * (levels["rail_dc"] / RAIL_GAIN - levels["ref_dc"])
 
 
 def run_groups(name, groups, environment, temperature, front_end, readings, workers, settle):
@@ -254,7 +267,7 @@ def run_groups(name, groups, environment, temperature, front_end, readings, work
             extra = front_end_readings(tag, schedule, environment, front_end)
         return schedule, found, extra
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:
         results = list(pool.map(one, jobs))
 
     sections = {}
@@ -267,7 +280,7 @@ def run_groups(name, groups, environment, temperature, front_end, readings, work
 
 
 def ramp_pass(name, sections, environment, temperature, front_end=None, group=None, readings=None,
-              workers=WORKERS, settle=SETTLE_CYCLES):
+              workers=1, settle=SETTLE_CYCLES):
     """50 % point of each section's staircase.
 
     A staircase that misses the step is moved on by its own span and run
@@ -303,7 +316,7 @@ def ramp_pass(name, sections, environment, temperature, front_end=None, group=No
 
 
 def ramp_passes(name, sections, environment, temperature=None, front_end=None, steps_mv=None, falling=(),
-                group=None, readings=None, workers=WORKERS):
+                group=None, readings=None, workers=1):
     """50 % points of (label, word, low, high, planted) sections, coarse to fine.
 
     Sections whose label is in falling run their staircases from the top down.
@@ -341,7 +354,7 @@ def model_offsets(fit, words, folder):
 
 # benches
 
-def agreement(environment, workers=WORKERS):
+def agreement(environment, workers=1):
     words = FIT_WORDS + HELD_OUT_WORDS
     sections = [(word, word, -COARSE_SPAN, COARSE_SPAN, 0.0) for word in words]
     sections += [((word, SERIES_OFFSET), word, -COARSE_SPAN, COARSE_SPAN, SERIES_OFFSET) for word in PLANTED_WORDS]
@@ -388,15 +401,16 @@ def agreement(environment, workers=WORKERS):
     }
 
 
-def source_time_constants(environment, front_end):
-    """Time constants of the three source nodes in one mode, from a short run of the paths deck."""
+def probe(environment, front_end):
+    """Time constants of the three source nodes in one mode and the rail input, from a short run of the paths deck."""
     schedule = Schedule()
     schedule.add("probe", PATH_WORDS[0], [0.0] * PROBE_CYCLES, 0.0, 0)
     simulate(f"probe_{front_end}", schedule, environment, front_end=front_end)
-    return time_constants(pathlib.Path(environment["SIGNOFF_DIR"]) / f"probe_{front_end}")
+    folder = pathlib.Path(environment["SIGNOFF_DIR"]) / f"probe_{front_end}"
+    return time_constants(folder), rail_input(folder)
 
 
-def path_difference(environment, workers=WORKERS):
+def path_difference(environment, workers=1):
     """Offset through the divider in normal mode against calibration mode, referred to the rail.
 
     Each word, mode and direction is one run that holds its first level for 10
@@ -405,12 +419,13 @@ def path_difference(environment, workers=WORKERS):
     """
     # the probes run beside the core's passes, which take one worker
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(workers - 1, len(PATH_DIRECTIONS)))) as pool:
-        probes = {mode: pool.submit(source_time_constants, environment, mode) for mode in PATH_DIRECTIONS}
+        probes = {mode: pool.submit(probe, environment, mode) for mode in PATH_DIRECTIONS}
         if workers < 2:
             concurrent.futures.wait(probes.values())
         coarse = ramp_passes("core", [(word, word, -COARSE_SPAN, COARSE_SPAN, 0.0) for word in PATH_WORDS],
                              environment, group=lambda label: label, workers=1)
-        taus = {mode: probe.result() for mode, probe in probes.items()}
+        taus = {mode: future.result()[0] for mode, future in probes.items()}
+        expected_rail = probes["normal"].result()[1]
     slowest = max(slowest_source(taus[mode], mode) for mode in PATH_DIRECTIONS)
     settle = int(math.ceil(SOURCE_SETTLE * slowest / PERIOD))
 
@@ -419,7 +434,8 @@ def path_difference(environment, workers=WORKERS):
         for direction in directions:
             for word in PATH_WORDS:
                 label = (mode, direction, word)
-                levels = measure.fine_window(coarse[word], 2 * PATH_WINDOW, PATH_STEP, 0.0)
+                centre = coarse[word] - (expected_rail if mode == "normal" else 0.0)
+                levels = measure.fine_window(centre, 2 * PATH_WINDOW, PATH_STEP, 0.0)
                 sections[label] = (word, levels[::-1] if direction == "falling" else levels, 0.0)
     # both modes at once when the workers allow, each with its share of them
     readings, points = {}, {}
@@ -490,12 +506,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--paths", action="store_true",
                         help="compare the offset through the divider in normal and calibration mode")
-    parser.add_argument("--workers", type=int, default=WORKERS, help="parallel ngspice runs, one thread each")
+    parser.add_argument("--workers", type=int, help="parallel ngspice runs, one thread each (half the cores)")
     parser.add_argument("--stimulus", metavar="FOLDER",
                         help="only write a sample stimulus of word 00001111 for the deck into FOLDER")
     arguments = parser.parse_args()
-    if not 1 <= arguments.workers <= WORKERS:
-        raise BenchError(f"--workers must be 1 to {WORKERS}")
+    workers = machine_workers() if arguments.workers is None else arguments.workers
+    if workers < 1:
+        raise BenchError("--workers must be at least 1")
 
     environment = dict(os.environ)
     if arguments.stimulus:
@@ -507,9 +524,9 @@ def main():
             raise BenchError(f"{key} is not set")
 
     if arguments.paths:
-        figures = path_difference(environment, arguments.workers)
+        figures = path_difference(environment, workers)
     else:
-        figures = agreement(environment, arguments.workers)
+        figures = agreement(environment, workers)
     figures["core_seconds"] = measure.child_core_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -546,8 +546,8 @@ def path_simulator(core, normal, calibration, hysteresis=0.0):
 def patch_front_end(monkeypatch, simulate, tau=40e-9, rail_input=0.0):
     monkeypatch.setattr(agree, "PATH_WORDS", [0x0F, 0xF0])
     monkeypatch.setattr(agree, "simulate", simulate)
-    monkeypatch.setattr(agree, "source_time_constants",
-                        lambda environment, front_end: {"div": tau, "calp": tau, "refn": tau})
+    monkeypatch.setattr(agree, "probe",
+                        lambda environment, front_end: ({"div": tau, "calp": tau, "refn": tau}, rail_input))
     readings = {"tau": {"div": tau, "calp": tau, "refn": tau}, "pin_mean_mv": 0.0, "pin_edge_mv": 0.0,
                 "rail_input_mv": rail_input}
     monkeypatch.setattr(agree, "front_end_readings", lambda name, schedule, environment, front_end: readings)
@@ -650,7 +650,7 @@ def test_stimulus_of_the_core():
     assert "vinn innsrc 0 pwl(0.000000e+00 0.601 " in lines
     assert "vplant inp inpline pwl(0.000000e+00 0.0005)" in lines
     assert "vword0 word0 0 pwl(0.000000e+00 1.2)" in lines and "vword7 word7 0 pwl(0.000000e+00 0)" in lines
-    assert ".param t_stop=1.500000e-08" in text and ".param run_temp=25" in text
+    assert ".param t_stop=1.410000e-08" in text and ".param run_temp=25" in text
     cold = agree.stimulus(schedule, environment, temperature=-40.0, front_end="cal")
     assert "vstair inp inpselect pwl(0.000000e+00 -0.002 " in " ".join(cold.split("\n"))
     assert ".param cal_level=1.2" in cold and ".param run_temp=-40" in cold
