@@ -38,8 +38,9 @@ STEPS = [2.4, 0.3, 0.05, 0.01]
 MINIMUM_MARGIN = 0.03
 MOVES = 2
 
-# Runs of one pass go to parallel ngspice workers, one folder and one thread each. Sign-off runs
-# other bench runs beside this one, so the bench takes half the cores it may use, at least one.
+# Runs of one pass go to parallel ngspice workers, one folder and one thread each. Sign-off keeps every
+# core busy with other bench runs, so the bench takes a quarter of the cores it may use, at least one.
+# On 8 cores two workers beat three and four in CI, because every other run waited less for a core.
 # Eleven sections a run make two runs a pass and spend fewer cycles on lead-ins.
 WORDS_PER_RUN = 11
 
@@ -87,7 +88,7 @@ class BenchError(RuntimeError):
 
 
 def machine_workers():
-    return max(1, len(os.sched_getaffinity(0)) // 2)
+    return max(1, len(os.sched_getaffinity(0)) // 4)
 
 
 class Schedule:
@@ -506,7 +507,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--paths", action="store_true",
                         help="compare the offset through the divider in normal and calibration mode")
-    parser.add_argument("--workers", type=int, help="parallel ngspice runs, one thread each (half the cores)")
+    parser.add_argument("--workers", type=int, help="parallel ngspice runs, one thread each (a quarter of the cores)")
     parser.add_argument("--stimulus", metavar="FOLDER",
                         help="only write a sample stimulus of word 00001111 for the deck into FOLDER")
     arguments = parser.parse_args()

@@ -41,15 +41,10 @@ def offset_simulator(offsets, wobble=0.02):
     return simulate
 
 
-def without_time(figures):
-    return {name: value for name, value in figures.items() if name != "core_seconds"}
-
-
-def test_machine_workers_take_half_the_cores(monkeypatch):
-    monkeypatch.setattr(agree.os, "sched_getaffinity", lambda pid: set(range(8)))
-    assert agree.machine_workers() == 4
-    monkeypatch.setattr(agree.os, "sched_getaffinity", lambda pid: {0})
-    assert agree.machine_workers() == 1
+def test_machine_workers_take_a_quarter_of_the_cores(monkeypatch):
+    for cores, workers in ((16, 4), (8, 2), (2, 1), (1, 1)):
+        monkeypatch.setattr(agree.os, "sched_getaffinity", lambda pid: set(range(cores)))
+        assert agree.machine_workers() == workers
 
 
 def test_no_more_workers_than_runs(monkeypatch, tmp_path):
@@ -86,7 +81,7 @@ def test_agreement_is_the_same_at_any_worker_count(monkeypatch, tmp_path):
     results = []
     for seed, workers in enumerate((1, 2, 4)):
         monkeypatch.setattr(agree, "simulate", shuffled_finish(offset_simulator(offsets), seed))
-        results.append(without_time(agree.agreement({"SIGNOFF_DIR": str(tmp_path / str(workers))}, workers)))
+        results.append(agree.agreement({"SIGNOFF_DIR": str(tmp_path / str(workers))}, workers))
     assert results[0]["max_error_mv"] > 0.1
     assert results[1] == results[0] and results[2] == results[0]
 
@@ -108,7 +103,7 @@ def test_path_difference_is_the_same_at_any_worker_count(monkeypatch):
     results = []
     for seed, workers in enumerate((1, 2, 3, 4)):
         monkeypatch.setattr(agree, "simulate", shuffled_finish(offset_simulator(offsets), seed))
-        results.append(without_time(agree.path_difference({}, workers)))
+        results.append(agree.path_difference({}, workers))
     assert results[0]["path_difference_mv"] == pytest.approx(1.5 * (0.21 + 0.07 + 0.05), abs=0.1)
     assert all(result == results[0] for result in results[1:])
 
