@@ -34,9 +34,6 @@ RESET_RELEASE = TIMES["t_release"]
 CAL_END = TIMES["t_cal_end"]
 RAMP_START = TIMES["t_ramp"]
 NOISE_BASE_SEED = 20261
-# The trip run draws past the first 70 samples of its stream, so each calibration decision meets
-# the sample that it met when reset was held for 80 cycles.
-NOISE_SKIP = 70
 # the noise sample changes 0.5 ns after each falling edge, far from the next decision
 NOISE_STEP_DELAY = 0.5e-9
 NOISE_EDGE = 50e-12
@@ -51,10 +48,9 @@ class BenchError(RuntimeError):
     pass
 
 
-def noise_samples(sigma, seed, end=CAL_END, skip=0):
+def noise_samples(sigma, seed, end=CAL_END):
     """(time, value) of each Gaussian sample, one a decision, changed 0.5 ns after each falling edge until end."""
     generator = np.random.default_rng([NOISE_BASE_SEED, seed])
-    generator.normal(0.0, sigma, skip)
     samples = []
     change = FIRST_EDGE + PERIOD / 2 + NOISE_STEP_DELAY
     while change < end:
@@ -63,11 +59,11 @@ def noise_samples(sigma, seed, end=CAL_END, skip=0):
     return samples
 
 
-def noise_source(sigma, seed, name="vnoise inp inp_select", end=CAL_END, skip=0):
+def noise_source(sigma, seed, name="vnoise inp inp_select", end=CAL_END):
     """A PWL source that holds one Gaussian sample a decision until end (cal falling), and is exactly 0 after."""
     points = [(0.0, 0.0)]
     level = 0.0
-    for change, value in noise_samples(sigma, seed, end, skip):
+    for change, value in noise_samples(sigma, seed, end):
         points += [(change, level), (change + NOISE_EDGE, value)]
         level = value
     points += [(end, level), (end + NOISE_EDGE, 0.0)]
@@ -153,8 +149,7 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
 
     _, _, sigma = noise.estimate(folder, header, netlist, vdd)
-    source = noise_source(arguments.noise_scale * sigma, seed, skip=NOISE_SKIP)
-    values = run(folder, compose(folder, header, netlist, source))
+    values = run(folder, compose(folder, header, netlist, noise_source(arguments.noise_scale * sigma, seed)))
 
     check_timing(values)
     word = sum((values[f"bit{i}"] > vdd / 2) << i for i in range(8))

@@ -5,10 +5,10 @@ DAPPLE-TRIP rail trip point after calibration
 .include ../circuits/dt_latch.sp
 .include ../circuits/dt_clock_buffer.sp
 
-.param t_release=41n t_cal_end=1180n t_ramp=1940n t_stop=3590n
-* The select's switching when cal falls moves inp by about 25 mV, so the ramp starts 760 ns later,
-* more than ten vdiv time constants at slow (73 ns). It starts 6.5 mV below the rail's nominal level,
-* past the trip error limit, and a trip point below the ramp's start fails the run.
+.param t_release=321n t_cal_end=1460n t_rail_up=1470n t_rail_set=1520n t_ramp=2270n t_stop=3920n
+* The ramp starts 750 ns after the rail is set, ten vdiv time constants at slow (73 ns), which also
+* covers the select's 25 mV kick on inp when cal falls. It starts 6.5 mV below the rail's nominal
+* level, past the trip error limit, and a trip point below the ramp's start fails the run.
 .param rail_start={vrail-6.5m} ramp_rate=10m
 
 * supplies and references
@@ -16,14 +16,14 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vrefsrc ref_source 0 {vref}
 rref ref_source vref 1k
-* rail flat through calibration and the power window, then a 10 mV/us ramp
-vrail rail_source 0 pwl(0 {rail_start} {t_ramp} {rail_start} {t_stop} {rail_start+ramp_rate*(t_stop-t_ramp)*1e6})
+* rail at 0 V while calibrating, as at power-up, then up, flat for the power window, and a 10 mV/us ramp
+vrail rail_source 0 pwl(0 0 {t_rail_up} 0 {t_rail_set} {rail_start} {t_ramp} {rail_start} {t_stop} {rail_start+ramp_rate*(t_stop-t_ramp)*1e6})
 rrail rail_source vrail 10
 
 * bench clock and reset
 vclk clk_source 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
 rclk clk_source clk 200
-* reset held for 10 cycles, so vcalp and inp settle after cal rises at the first edge
+* reset held for 80 cycles, so vcalp and inp settle after cal rises at the first edge
 vreset reset_source 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd})
 rreset reset_source rst_n 1k
 creset rst_n 0 5f

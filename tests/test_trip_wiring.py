@@ -99,14 +99,6 @@ def test_noise_source_is_zero_after_calibration():
     assert 0.5e-3 < float(__import__("numpy").std(before)) < 2e-3
 
 
-
-def test_skipped_samples_shift_the_stream_by_whole_decisions():
-    whole = trip.noise_samples(1e-3, 1, end=400e-9)
-    skipped = trip.noise_samples(1e-3, 1, end=120e-9, skip=70)
-    assert [time for time, _ in skipped] == [time for time, _ in whole[:len(skipped)]]
-    assert [value for _, value in skipped] == [value for _, value in whole[70:70 + len(skipped)]]
-    assert [value for _, value in skipped] != [value for _, value in whole[:len(skipped)]]
-
 # trip logs of two small cases: one trips 0.69 us into the ramp, one has outp high at the ramp's start
 CASES = ROOT / "tests" / "cases"
 
