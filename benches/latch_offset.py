@@ -67,7 +67,7 @@ class Schedule:
         return FIRST_EDGE + cycle * PERIOD
 
     def stop(self):
-        return self.edge(self.cycles) + PERIOD / 4
+        return self.edge(self.cycles) - SAMPLE_LEAD / 2
 
     def sections(self, decided):
         """Levels and decisions of each copy in each labelled section."""
@@ -129,13 +129,13 @@ def read_decisions(plot, schedule, vdd, name):
     time = plot.time
     edges = measure.rising_edges(time, plot.vector("clksrc"), vdd / 2)
     driven = np.array([schedule.edge(cycle) for cycle in range(schedule.cycles + 1)])
-    if len(edges) != len(driven) or np.max(np.abs(edges - driven)) > PERIOD / 8:
-        raise BenchError(f"{name}: {len(edges)} clock edges where {len(driven)} were driven")
+    if len(edges) != schedule.cycles or np.max(np.abs(edges - driven[:-1])) > PERIOD / 8:
+        raise BenchError(f"{name}: {len(edges)} clock edges where {schedule.cycles} were driven")
     counted = [index for index, label in enumerate(schedule.labels) if label is not None]
     decided = []
     for copy in range(len(schedule.levels)):
         found = measure.decisions(time, plot.vector(f"outp{copy}"), plot.vector(f"outn{copy}"),
-                                  edges[1:] - SAMPLE_LEAD, vdd / 2)
+                                  driven[1:] - SAMPLE_LEAD, vdd / 2)
         undecided = int(np.sum(found[counted] == measure.UNDECIDED))
         if undecided:
             raise BenchError(f"{name}: copy {copy} has {undecided} decisions with outp and outn alike")

@@ -73,12 +73,13 @@ module tb_model_population;
     integer  finished = 0;
     realtime release_time;
     bit      ready = 1'b0;
+    bit      active [CAPACITY];
     bit      collecting = 1'b0;
 
     always #(PERIOD / 2.0) clk = ~clk;
 
     for (genvar k = 0; k < CAPACITY; k++) begin : channel
-        logic       model_clk = 1'b0;
+        logic       model_clk;
         logic       enable;
         logic       gated_clk;
         logic       outp;
@@ -88,12 +89,9 @@ module tb_model_population;
         logic       done;
         logic       resolved;
 
-        // an idle instance gets no clock, so it costs no events
-        initial begin
-            wait (ready);
-            if (k < instances)
-                forever @(clk) model_clk = clk;
-        end
+        // An idle instance's clock stays low, so its logic sees no events. A continuous assignment
+        // costs less than a process woken on every clock edge in each of the 200 instances.
+        assign model_clk = clk & active[k];
 
         // sg13g2_lgcp_1: enable latched while the clock is low
         always @(model_clk or done)
@@ -175,6 +173,8 @@ module tb_model_population;
             $fatal(1, "+instances=%0d is outside 1 to %0d (CAPACITY)", instances, CAPACITY);
         if (sigma_unit_mv < 0.0 || sigma_latch_mv < 0.0)
             $fatal(1, "mismatch sigmas must not be negative");
+        for (int k = 0; k < CAPACITY; k++)
+            active[k] = (k < instances);
         ready = 1'b1;
 
         // rst_n goes from unknown to low, which the asynchronous reset must see

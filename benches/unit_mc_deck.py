@@ -37,7 +37,8 @@ def text():
         lines += [f"xcmp{copy} inp inn clkc a0 a1 a2 a3 a4 a5 a6 a7 dip{copy} din{copy} vdd vss dt_comparator",
                   f"vdip{copy} mid dip{copy} 0",
                   f"vdin{copy} mid din{copy} 0"]
-    lines += ["", ".control", "* one unit alone on dip, so each copy's dip current is that unit's"]
+    lines += ["", "* KLU gave the same currents to seven digits in half the run time of the default solver",
+              ".options klu", "", ".control", "* one unit alone on dip, so each copy's dip current is that unit's"]
     for unit in range(8):
         lines += [f"alter va{unit} $&vdd_level", "op", f"write unit{unit}.raw {currents}", f"alter va{unit} 0"]
     lines += ["", "* word 00001111, then 1 mV of differential input, for the units' transconductance"]
