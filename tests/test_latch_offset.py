@@ -171,6 +171,13 @@ def test_missing_clock_edges_fail():
         latch_offset.read_decisions(fake_plot(schedule, [[0, 0, 1, 1]] * COPIES, edges=2), schedule, 1.2, "test")
 
 
+def test_run_stops_after_the_last_reading_and_before_the_next_clock_rise():
+    schedule = one_section()
+    last_reading = schedule.edge(schedule.cycles) - latch_offset.SAMPLE_LEAD
+    # the deck's clock starts to rise 25 ps before each edge
+    assert last_reading < schedule.stop() < schedule.edge(schedule.cycles) - 25e-12
+
+
 def test_outputs_alike_fail():
     schedule = one_section()
     plot = fake_plot(schedule, [[0, 0, 1, 1]] * COPIES)
