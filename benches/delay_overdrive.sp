@@ -41,7 +41,7 @@ xlat dip din clkl outp outn vdd vss dt_latch
 xbp outp_buf outp vdd vss sg13g2_buf_2
 xbn outn_buf outn vdd vss sg13g2_buf_2
 
-* KLU gave the same thresholds and delays as the default solver at typ in 10 % less run time
+* At typ, KLU gave the same thresholds as the default solver and delays within 0.11 ps, in 10 % less run time
 .option method=gear reltol=1e-4 klu
 .csparam half={vdd/2}
 
