@@ -55,12 +55,12 @@ xcore15 clksrc inpsrc15 innsrc15 word0 word1 word2 word3 word4 word5 word6 word7
 * each device's offset sensitivity by less than 0.01 mV/mV, in about 55 % of the run time.
 .options method=gear reltol=1e-3
 * At typ, KLU took a quarter less time than the default solver with the same decisions of every copy.
-* Steps of up to 200 ps in the quiet half of each cycle took a fifth less again, with the same
-* decisions and the closest ones moved by a few uV; 500 ps moved two 50 % points by a fine step.
+* Keep the 50 ps maximum step: 200 ps took a fifth less time but moved a 50 % point by a fine step at
+* slow, and 500 ps moved two at typ.
 .options klu
 .control
 save clksrc outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6 outp7 outn7 outp8 outn8 outp9 outn9 outp10 outn10 outp11 outn11 outp12 outn12 outp13 outn13 outp14 outn14 outp15 outn15
-tran 50p $&t_stop 0 200p
+tran 50p $&t_stop
 write latch_offset.raw clksrc outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6 outp7 outn7 outp8 outn8 outp9 outn9 outp10 outn10 outp11 outn11 outp12 outn12 outp13 outn13 outp14 outn14 outp15 outn15
 quit 0
 .endc
