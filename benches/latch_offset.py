@@ -95,6 +95,7 @@ def stimulus(schedule, vdd, common):
                           + measure.steps(schedule, [common + v / 2 for v in differential], INPUT_DELAY, INPUT_EDGE)))
         lines.append(measure.wrap(f"vinn{copy} innsrc{copy} 0 "
                           + measure.steps(schedule, [common - v / 2 for v in differential], INPUT_DELAY, INPUT_EDGE)))
+    lines.append(f".param copies={len(schedule.levels)}")
     lines.append(f".csparam t_stop={schedule.stop():.6e}")
     return "\n".join(lines) + "\n"
 
@@ -145,14 +146,15 @@ def read_decisions(plot, schedule, vdd, name):
 
 def ramp_pass(name, staircases, environment):
     """50 % point of every (copy, word) staircase, moving a staircase that misses the step by its span."""
+    copies = 1 + max(copy for copy, _ in staircases)
     pending = dict(staircases)
     seen = {key: ([], []) for key in staircases}
     points = {}
     for attempt in range(MOVES + 1):
-        schedule = Schedule()
+        schedule = Schedule(copies)
         for word in WORDS:
             schedule.add(word, word, [pending.get((copy, word), staircases[(copy, word)])
-                                      for copy in range(COPIES)])
+                                      for copy in range(copies)])
         found = simulate(name if attempt == 0 else f"{name}_moved{attempt}", schedule, environment)
 
         missed = {}
@@ -172,12 +174,20 @@ def ramp_pass(name, staircases, environment):
     raise BenchError(f"{name}: no 50 % point for copy and word {', '.join(map(str, pending))}")
 
 
-def ramp_passes(environment, steps=STEPS):
+def copy_count(header):
+    """Sixteen copies where the models draw mismatch, one on nominal models, where every copy is the same circuit."""
+    sections = re.findall(r"(?im)^\.lib\s+\S*cornerMOSlv\.lib\s+(\S+)", pathlib.Path(header).read_text())
+    if not sections:
+        raise BenchError(f"{header} names no MOS corner")
+    return COPIES if any(section.lower().endswith("_mismatch") for section in sections) else 1
+
+
+def ramp_passes(environment, steps=STEPS, copies=COPIES):
     """Coarse-to-fine 50 % points of both words on every copy, in mV, one pass for each step."""
     if not steps:
         raise BenchError("the probe needs at least one pass")
     coarse = measure.staircase(-COARSE_SPAN, COARSE_SPAN, steps[0])
-    staircases = {(copy, word): coarse for copy in range(COPIES) for word in WORDS}
+    staircases = {(copy, word): coarse for copy in range(copies) for word in WORDS}
     points = ramp_pass("latch_offset_pass0", staircases, environment)
     for number, (previous, step) in enumerate(zip(steps, steps[1:]), start=1):
         staircases = {key: measure.fine_window(point, previous, step, step / 2) for key, point in points.items()}
@@ -185,10 +195,10 @@ def ramp_passes(environment, steps=STEPS):
     return points
 
 
-def latch_offsets(points):
+def latch_offsets(points, copies=COPIES):
     """V_L of each copy, the mean of its two complementary words' 50 % points."""
     values = []
-    for copy in range(COPIES):
+    for copy in range(copies):
         try:
             values.append(0.5 * (points[(copy, WORDS[0])] + points[(copy, WORDS[1])]))
         except KeyError:
@@ -205,3 +215,11 @@ def spread(values):
     if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
         raise BenchError("a sigma needs two or more finite offsets")
     return float(np.std(values, ddof=1)), float(np.mean(values))
+
+
+def nominal_spread(values):
+    """Sigma and mean of the lone copy run on nominal models, which has no spread to show."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (1,) or not np.isfinite(values[0]):
+        raise BenchError("nominal models take exactly one finite offset")
+    return 0.0, float(values[0])

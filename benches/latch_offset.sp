@@ -35,6 +35,8 @@ vclk clksrc 0 pulse(0 {vdd} 1.975n 50p 50p 1.95n 4n)
 .include latch_offset_stimulus.inc
 
 xcore0 clksrc inpsrc0 innsrc0 word0 word1 word2 word3 word4 word5 word6 word7 outp0 outn0 vdd vss probe_core
+* Copies 1 to 15 only where mismatch is drawn. On nominal models every copy is the same circuit.
+.if (copies > 1)
 xcore1 clksrc inpsrc1 innsrc1 word0 word1 word2 word3 word4 word5 word6 word7 outp1 outn1 vdd vss probe_core
 xcore2 clksrc inpsrc2 innsrc2 word0 word1 word2 word3 word4 word5 word6 word7 outp2 outn2 vdd vss probe_core
 xcore3 clksrc inpsrc3 innsrc3 word0 word1 word2 word3 word4 word5 word6 word7 outp3 outn3 vdd vss probe_core
@@ -50,18 +52,19 @@ xcore12 clksrc inpsrc12 innsrc12 word0 word1 word2 word3 word4 word5 word6 word7
 xcore13 clksrc inpsrc13 innsrc13 word0 word1 word2 word3 word4 word5 word6 word7 outp13 outn13 vdd vss probe_core
 xcore14 clksrc inpsrc14 innsrc14 word0 word1 word2 word3 word4 word5 word6 word7 outp14 outn14 vdd vss probe_core
 xcore15 clksrc inpsrc15 innsrc15 word0 word1 word2 word3 word4 word5 word6 word7 outp15 outn15 vdd vss probe_core
+.endif
 
 * Against reltol 1e-4 and 20 ps steps this setting moved the nominal 50 % point by less than 0.01 mV and
 * each device's offset sensitivity by less than 0.01 mV/mV, in about 55 % of the run time.
 .options method=gear reltol=1e-3
 * At typ, KLU took a quarter less time than the default solver with the same decisions of every copy.
-* Keep the 50 ps maximum step: 200 ps took a fifth less time but moved a 50 % point by a fine step at
-* slow, and 500 ps moved two at typ.
+* A 200 ps largest step took a fifth less again. It moved one of the 32 50 % points at slow, sample 2,
+* by one 0.8 mV step of the fine staircase, and none at typ.
 .options klu
 .control
 save clksrc outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6 outp7 outn7 outp8 outn8 outp9 outn9 outp10 outn10 outp11 outn11 outp12 outn12 outp13 outn13 outp14 outn14 outp15 outn15
-tran 50p $&t_stop
-write latch_offset.raw clksrc outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6 outp7 outn7 outp8 outn8 outp9 outn9 outp10 outn10 outp11 outn11 outp12 outn12 outp13 outn13 outp14 outn14 outp15 outn15
+tran 50p $&t_stop 0 200p
+write latch_offset.raw
 quit 0
 .endc
 .end

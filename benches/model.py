@@ -47,8 +47,9 @@ def transistor_parameters(environment):
     vn = noise.fixture_noise(folder, header, netlist, level, integration_time)
 
     before = measure.child_core_seconds()
-    points = latch_offset.ramp_passes(environment, LATCH_STEPS)
-    latch_sigma, latch_mean = latch_offset.spread(latch_offset.latch_offsets(points))
+    copies = latch_offset.copy_count(environment["SIGNOFF_HEADER"])
+    offsets = latch_offset.latch_offsets(latch_offset.ramp_passes(environment, LATCH_STEPS, copies), copies)
+    latch_sigma, latch_mean = (latch_offset.spread if copies > 1 else latch_offset.nominal_spread)(offsets)
     probe_seconds = measure.child_core_seconds() - before
 
     thresholds, _, law, worst = delay_overdrive.delay_fit(folder, header, netlist)
@@ -56,6 +57,7 @@ def transistor_parameters(environment):
     print(f"* integration {integration_time * 1e12:.1f} ps, dip and din at {level:.4f} V halfway")
     print(f"* delay thresholds {thresholds[0]:+.4f} mV after outn, {thresholds[1]:+.4f} mV after outp")
     print(f"delay_fit_error_ps = {worst:.2f}")
+    print(f"* latch-stage probe on {copies} {'copies' if copies > 1 else 'copy'}")
     print(f"latch_probe_core_s = {probe_seconds:.1f}")
     return {
         "unit_sigma_mv": unit_mc.unit_sigma(units, transconductance) * 1e3,

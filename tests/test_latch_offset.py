@@ -121,7 +121,58 @@ def test_deck_has_all_copies_and_saves_their_outputs():
     assert len(re.findall(r"(?m)^xcore\d+ ", text)) == latch_offset.COPIES
     for copy in range(latch_offset.COPIES):
         assert re.search(rf"(?m)^save .* outp{copy} outn{copy}\b", text)
-        assert re.search(rf"(?m)^write .* outp{copy} outn{copy}\b", text)
+    assert re.search(r"(?m)^write latch_offset\.raw$", text)
+
+
+def test_only_the_first_copy_stands_outside_the_copies_guard():
+    text = latch_offset.DECK.read_text()
+    guarded = re.search(r"(?ms)^\.if \(copies > 1\)$(.*?)^\.endif$", text)
+    assert guarded
+    assert re.findall(r"(?m)^xcore(\d+) ", guarded[1]) == [str(copy) for copy in range(1, latch_offset.COPIES)]
+    assert text.index(f".include {latch_offset.STIMULUS}") < guarded.start()
+
+
+@pytest.mark.parametrize("copies", [1, COPIES])
+def test_stimulus_sets_the_copy_count(copies):
+    schedule = latch_offset.Schedule(copies)
+    schedule.add(0x0F, 0x0F, [[-1.0, 0.0, 1.0]] * copies)
+    text = latch_offset.stimulus(schedule, 1.2, 0.6)
+    assert re.findall(r"(?m)^\.param copies=(\d+)$", text) == [str(copies)]
+    assert len(re.findall(r"(?m)^vinp\d+ ", text)) == copies
+
+
+MISMATCH_HEADER = ".lib /kit/models/cornerMOSlv.lib mos_ss_mismatch\n.lib /kit/models/cornerRES.lib res_wcs_mismatch\n"
+NOMINAL_HEADER = ".lib /kit/models/cornerMOSlv.lib mos_ss\n.lib /kit/models/cornerRES.lib res_wcs\n"
+
+
+@pytest.mark.parametrize("text, copies", [(MISMATCH_HEADER, COPIES), (NOMINAL_HEADER, 1)])
+def test_copy_count_follows_the_models(tmp_path, text, copies):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    assert latch_offset.copy_count(header) == copies
+
+
+@pytest.mark.parametrize("text", ["", ".lib /kit/models/cornerRES.lib res_wcs_mismatch\n"])
+def test_header_without_a_mos_corner_fails(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(BenchError):
+        latch_offset.copy_count(header)
+
+
+def test_lone_nominal_copy_has_no_spread():
+    assert latch_offset.nominal_spread([-0.25]) == (0.0, -0.25)
+    for values in ([], [0.1, 0.2], [float("nan")]):
+        with pytest.raises(BenchError):
+            latch_offset.nominal_spread(values)
+
+
+def test_one_copy_probe_finds_its_point(monkeypatch):
+    monkeypatch.setattr(latch_offset, "simulate", fake_simulator([{0x0F: 2.3, 0xF0: -1.1}]))
+    points = latch_offset.ramp_passes({}, copies=1)
+    assert set(points) == {(0, 0x0F), (0, 0xF0)}
+    values = latch_offset.latch_offsets(points, copies=1)
+    assert values[0] == pytest.approx(0.6, abs=RESOLUTION)
 
 
 # missing or garbled input
