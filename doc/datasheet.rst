@@ -441,8 +441,8 @@ runs within 1.3 mV, every run resolved), but not for a population at three sigma
 Trip bench
 ----------
 
-The rail is held at 0 V while the channel calibrates at COUNT = 4, then set to 10 mV below 0.9 V, and after
-750 ns (ten time constants of the loaded vdiv node at slow, 73 ns) it ramps at 10 mV/us until the first high
+The rail is held at 0 V while the channel calibrates at COUNT = 4, then set to 6.5 mV below 0.9 V, past the
+6 mV limit, and after 750 ns (ten time constants of the loaded vdiv node at slow, 73 ns) it ramps at 10 mV/us until the first high
 outp. A run whose outp is already high at the ramp's start fails. A bench noise source of the noise fixture's
 sigma sits between the input select and the comparator while cal is high and is exactly zero after.
 

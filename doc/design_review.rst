@@ -118,7 +118,7 @@ figures. A case marked open is listed in ``signoff/pending``.
    * - C3
      - The trip bench read the rail while inp still lagged its settled value by several mV.
      - serious
-     - The ramp starts 750 ns after the rail is set, ten vdiv time constants at slow, and 10 mV below 0.9 V. The bench prints a bound on inp's remaining settling at the ramp's start and still fails a run whose outp is high there.
+     - The ramp starts 750 ns after the rail is set, ten vdiv time constants at slow, and 6.5 mV below 0.9 V, past the 6 mV limit. The bench prints a bound on inp's remaining settling at the ramp's start and still fails a run whose outp is high there.
      - ``tests/test_trip_wiring.py`` (a small case with outp high at the ramp's start must fail), and ``inp_unsettled_mv`` in every trip run.
    * - C4
      - At the fast corner's low noise the counts resolve only words close to zero, and the three-sigma budget hid the residual's tail.

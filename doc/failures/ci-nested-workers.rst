@@ -37,4 +37,5 @@ under way, and its single-thread time is about 14 minutes, so a shorter agree ru
 more workers.
 
 The clean-clone CI run at 20a691c, with agree at two workers and six words a run again, took 1817 s (spec
-1532 s, faults 241 s), and agree's longest run 791 s.
+1532 s, faults 241 s), and agree's longest run 791 s. The worker count now follows the cores present,
+and CI measures CPU time rather than wall time (failure note "CI time on two cores").

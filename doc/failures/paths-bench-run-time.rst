@@ -51,7 +51,10 @@ each bench prints its own core-seconds.
      - 770
      - 1471
 
-With four workers, as in CI, the three front-end runs of the paths bench go in one wave, so a run takes
+The workers are now a quarter of the cores present, and the staircase is 0.7 mV about the core's offset
+less the rail input (failure note "CI time on two cores").
+
+With four workers, as the first CI runs had, the three front-end runs of the paths bench go in one wave, so a run takes
 the core's passes and one settle and staircase, about 6 minutes at slow.
 
 Every run of the core alone also opens with 10 cycles at its first level. With one run for each planted

@@ -20,3 +20,8 @@ of every trip run is printed by CI.
 
 A time step too small stopped the extracted comparator at slow_cold during reset. The deck now sets
 rshunt=1e12, which the same trial ran through.
+
+The trial above missed the real cause. ngspice lowers trtol from 7 to 1 in a circuit with XSPICE
+devices, which d_cosim and its bridges are, and that shortened every step. The deck now sets it back,
+allows a 1 ns largest step and starts the ramp 6.5 mV below 0.9 V, which takes a run to about half of
+its CPU time with the same calibrated words (failure note "CI time on two cores").
