@@ -1,6 +1,5 @@
 """The agree and paths benches give the same figures at any worker count, whatever order their runs finish in."""
 
-import os
 import pathlib
 import random
 import sys
@@ -13,9 +12,8 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import agree  # noqa: E402
+import kit_models  # noqa: E402
 
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-CORE_CELLS = ("dt_clock_buffer", "dt_comparator", "dt_latch")
 
 
 def shuffled_finish(simulate, seed):
@@ -110,17 +108,8 @@ def test_path_difference_is_the_same_at_any_worker_count(monkeypatch):
 
 @pytest.fixture(scope="module")
 def kit_environment(tmp_path_factory):
-    if not KIT.is_dir():
-        pytest.fail(f"the kit's ngspice models are missing under {KIT}")
     folder = tmp_path_factory.mktemp("agree_kit")
-    (folder / ".spiceinit").write_text("\n".join(
-        ["set num_threads=1"] + [f"osdi {path}" for path in sorted((KIT / "osdi").glob("*.osdi"))]) + "\n")
-    header = folder / "header.spice"
-    header.write_text("\n".join([
-        f".lib {KIT}/models/cornerMOSlv.lib mos_tt", f".lib {KIT}/models/cornerRES.lib res_typ",
-        ".temp 25", ".param vdd=1.2", ""]))
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CORE_CELLS))
+    header, netlist = kit_models.write_folder(folder, [".temp 25", ".param vdd=1.2"])
     # the kit's models load from this folder's own .spiceinit, for these tests only
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("SPICE_USERINIT_DIR", str(folder))

@@ -1,7 +1,6 @@
 """Known answers of the noise fixture: a series resistor adds 4kTR over the band below its pole, and T_int sets the band."""
 
 import math
-import os
 import pathlib
 import sys
 
@@ -12,29 +11,19 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import noise  # noqa: E402
+import kit_models  # noqa: E402
 
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 VDD = 1.2
 TEMPERATURE = 25.0
 
 
 @pytest.fixture(scope="module")
 def setup(tmp_path_factory):
-    if not KIT.is_dir():
-        pytest.fail(f"the kit's ngspice models are missing under {KIT}")
     folder = tmp_path_factory.mktemp("noise")
-    (folder / ".spiceinit").write_text("\n".join(
-        ["set num_threads=1"] + [f"osdi {path}" for path in sorted((KIT / "osdi").glob("*.osdi"))]) + "\n")
+    header, netlist = kit_models.write_folder(folder, [f".temp {TEMPERATURE}", f".param vdd={VDD} vref=0.6"])
     # the kit's models load from the fixture's own .spiceinit, for these tests only
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("SPICE_USERINIT_DIR", str(folder))
-        header = folder / "header.spice"
-        header.write_text("\n".join([
-            f".lib {KIT}/models/cornerMOSlv.lib mos_tt", f".lib {KIT}/models/cornerRES.lib res_typ",
-            f".temp {TEMPERATURE}", f".param vdd={VDD} vref=0.6", ""]))
-        netlist = folder / "cells.spice"
-        netlist.write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text()
-                                   for cell in ("dt_clock_buffer", "dt_comparator", "dt_latch")))
         integration_time, level = noise.integration_point(folder, header, netlist, VDD)
         yield folder, header, netlist, integration_time, level
 
