@@ -77,9 +77,8 @@ btrip trip_flag 0 v = (time > {t_ramp}) ? v(outp)/{vdd} : 0
 .control
 save clk vrail outp outn cal done resolved trip_flag a0 a1 a2 a3 a4 a5 a6 a7 inp inn vdd#branch vrail#branch
 stop when v(trip_flag) > 0.5
-* ngspice lowers trtol from 7 to 1 when the circuit holds XSPICE devices, which shortens every time
-* step, so we set it back. A 1 ns maximum step lets the solver stride the quiet part of each cycle.
-set xtrtol=7
+* A 1 ns largest step lets the solver stride the quiet part of each cycle. Keep the trtol of 1 that
+* ngspice sets for XSPICE circuits: at 7 the solver stepped back behind Icarus, which cannot follow.
 tran 100p $&t_stop 0 1n
 meas tran t_cal_fall when v(cal)=$&vhalf fall=1
 meas tran t_done when v(done)=$&vhalf rise=1
