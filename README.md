@@ -84,7 +84,9 @@ make trip    # the main job: the whole channel calibrating and tripping, typical
 make test    # the project's own tests
 ```
 
-`make signoff` runs the whole sign-off of the channel, as CI does after the tests (`.ci/run`), which also
+`make signoff` runs the whole sign-off of the channel, as CI does after the tests (`.ci/run`). CI ends
+with the CPU minutes of the whole run and a table of CPU seconds by configuration and bench, sampled from
+`/proc`, and must stay within 200 CPU-minutes so that a 2-core machine finishes within CI's time. CI also
 runs `signoff run signoff/dt_comparator.toml` for the drawn core (DRC, LVS, extraction and its integration
 row) and `signoff run signoff/dt_crossings.toml` for the word change at the crossings of passives and
 transistors. `make layout` writes the core's GDS to `build/layout/`, `make kit-rules` measures the latch-up tie
