@@ -17,7 +17,10 @@ are schematics with estimated wire loads, and the calibration logic runs as RTL 
 bench. The residual offset comes from the real-number model of the comparator, whose parameters the model
 bench measures on transistors at each corner and seed. Unless a figure names another run, it is from
 the sign-off run at commit 798719b, ``signoff run signoff/dapple_trip.toml`` at the four corners of the specification, with
-two mismatch samples where a row draws mismatch.
+two mismatch samples where a row draws mismatch. The electrical table, the trip, power, agreement and drift
+figures and the run-time table are from the clean-clone CI run at commit ad4a5ab, whose benches take less
+CPU time (failure note "CI time on two cores"). Between the two runs the model's figures moved by at most
+0.005 mV (residual) and 0.02 mV (uncalibrated offset), and the delay and noise figures did not move.
 
 .. code-block:: text
 
@@ -336,13 +339,14 @@ Model agreement
 The agree bench reads the 50 % points of 20 words on the extracted core by coarse-to-fine staircases of
 the differential input, to 0.01 mV steps. It fits the centred δ_i and V_L on 12 of them (two complementary
 pairs among them, rank 8 checked), passes the fitted values to the SystemVerilog model, and compares the
-model's offsets of the other 8 words with the transistors. The worst difference is 0.013 mV and 0.021 mV at
-typical (samples 1 and 2). The same runs read back a 0.137 mV series offset within 0.003 and 0.007 mV.
+model's offsets of the other 8 words with the transistors. The worst difference is 0.020 mV and 0.016 mV at
+typical (samples 1 and 2, CI run at ad4a5ab). The same runs read back a 0.137 mV series offset within
+0.007 and 0.003 mV.
 
 Offset drift
 ~~~~~~~~~~~~
 
-The word with the smallest offset at 25 C moves by up to 0.49 mV (sample 1) and 0.92 mV (sample 2) at the
+The word with the smallest offset at 25 C moves by up to 0.48 mV (sample 1) and 0.90 mV (sample 2, CI run at ad4a5ab) at the
 input between 25 C and the ends of the temperature range, typical process and supply (agree bench).
 A part that calibrates at one temperature and works at the other end of the range carries that drift on
 top of its residual offset.
@@ -454,7 +458,8 @@ rail ramp up to the first high outp.
 Power
 -----
 
-At typical the channel draws 217.1 and 221.1 uW at 250 MHz after calibration (samples 1 and 2), with the
+At typical the channel draws 219.1 and 222.8 uW at 250 MHz after calibration (samples 1 and 2, CI run at
+ad4a5ab), with the
 logic's clock stopped by the clock gate. This includes the divider's 8.8 uW from the rail. The core takes
 most of it, because its switches and latch stage were bought with power against the offset and the
 delay. The clkl chain's weak last stage opens the latch tail after the first stage, which saves the current
@@ -483,52 +488,62 @@ Metal1 against 0.22 um).
 Run time
 --------
 
-Wall time of each bench's runs in the clean-clone CI run of ``.ci/run`` at be91ca1, whose netlists and
-figures are those of the run named above, from ``benches/wall_times.py`` as CI prints it. The runs shared
-8 cores, and a run's wall time counts the time it waited for a core, so the totals overstate the core time
-of a loaded run. The whole of ``.ci/run`` took 3285 s against an aim of 30 minutes: the project's tests,
-the channel's rows (2417 s), its three planted faults (700 s), the drawn core's own run and the crossings.
-The runs add up to about 286 minutes against about 240 aimed. The agree and model runs (998 s and 749 s)
-are over the 12-minute line. The model bench's sixteen-copy latch-stage probe takes 360 to 480
-core-seconds a run (``latch_probe_core_s``), about twice the eight-copy probe, and no other bench has paid
-for it yet. Both are open in ``signoff/pending``.
+CPU seconds of each bench's runs in the clean-clone CI run of ``.ci/run`` at ad4a5ab, as CI prints them
+(``benches/cpu_times.py``, which samples ``/proc`` every 0.5 s and files each process by its run folder).
+The whole run took 377.1 CPU-minutes and 3282 s on 8 cores, against 200 CPU-minutes, so that a 2-core
+machine finishes within CI's 120 minutes. That is open in ``signoff/pending``. The samples miss 150 s of
+the shell's own total (processes shorter than a sample and the last interval of each). The longest
+run is a wall time and includes the time it waited for a core.
+
+The machine of this run is slower than the one of the earlier runs: the earlier trip deck took 1079
+CPU-seconds here at typical, where the CI run at d2fee5f gave about 526 s a run. Measured on the same
+machine, the trip runs take about 0.8 of their earlier CPU time, the model bench about 0.55, and the
+agree and paths benches about 0.64 (failure note "CI time on two cores").
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Longest (s)
-     - Total (s)
-   * - model
-     - 9
-     - 749
-     - 5839
+     - CPU (s)
+     - Longest run (s)
    * - trip
      - 8
-     - 699
-     - 4955
-   * - paths (three workers a run)
+     - 8251
+     - 1168
+   * - model (the ninth run on nominal models, for latch_offset_nominal)
+     - 9
+     - 5310
+     - 700
+   * - paths
      - 5
-     - 701
-     - 3189
-   * - agree (two workers a run)
+     - 4514
+     - 1057
+   * - agree
      - 2
-     - 998
-     - 1982
+     - 2759
+     - 1111
    * - dither
      - 1
-     - 381
-     - 381
-   * - word_change, at slow_cold and at the two crossings
-     - 3
-     - 261
-     - 457
+     - 684
+     - 545
+   * - fault latch_dummy_width (model bench on nominal models)
+     - 2
+     - 205
+     - 207
    * - flow
      - 1
-     - 150
-     - 150
-   * - divider, divider_mc, delay, noise, switch, logic, integration
-     - 22
+     - 159
+     - 282
+   * - word_change, at slow_cold and at the two crossings
+     - 3
+     - 246
+     - 175
+   * - noise, divider, delay, divider_mc, logic, switch, integration, the other two faults
+     - 28
+     - 211
      - 23
-     - 186
+   * - DRC, LVS and extraction, signoff itself, project tests
+     -
+     - 140
+     -

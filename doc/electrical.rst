@@ -3,7 +3,7 @@
 Electrical characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every row of the sign-off configuration, from the sign-off run at commit 798719b (``signoff run signoff/dapple_trip.toml``). A cell lists the figure of each
+Every row of the sign-off configuration, from the clean-clone CI run at commit ad4a5ab (``.ci/run``). A cell lists the figure of each
 mismatch sample at that corner, and an empty cell is a corner that the row does not run. Each row says
 what was simulated: the model, the extracted comparator with the other blocks as schematics
 (transistors), or a block's schematic.
@@ -21,19 +21,19 @@ what was simulated: the model, the extracted comparator with the other blocks as
      - at most 1 mV
      - 0.213, 0.819
      - 0.275, 0.211
-     - 0.197, 0.177
+     - 0.202, 0.177
      - 0.878, 1.03
    * - Residual input offset sigma after calibration, stretch (model)
      - at most 0.5 mV
      - 0.213, 0.819
      - 0.275, 0.211
-     - 0.197, 0.177
+     - 0.202, 0.177
      - 0.878, 1.03
    * - Input offset sigma before calibration, reported (model), stretch
      - reported
      - 5.59, 5.66
-     - 5.87, 5.76
-     - 5.33, 5.38
+     - 5.87, 5.78
+     - 5.31, 5.38
      - 5.66, 5.66
    * - Clock edge to SR latch output at 1 mV differential input (extracted core)
      - at most 1000 ps
@@ -49,19 +49,19 @@ what was simulated: the model, the extracted comparator with the other blocks as
      -
    * - Rail trip-point error referred to the 0.9 V rail after calibration, typical (transistors)
      - within ±4.5 mV
-     - -0.533, 1.11
+     - -0.519, 1.1
      -
      -
      -
    * - Rail trip-point error referred to the 0.9 V rail after calibration, every corner (transistors)
      - within ±6 mV
-     - -0.533, 1.11
-     - 1.25, 1.05
-     - -1.08, 0.0726
-     - -0.529, 0.697
+     - -0.519, 1.1
+     - 1.24, 1.07
+     - -1.07, 0.0951
+     - -0.525, 0.682
    * - Power at 250 MHz after calibration with the logic idle (transistors)
      - at most 300 uW
-     - 217, 221
+     - 219, 223
      -
      -
      -
@@ -73,13 +73,13 @@ what was simulated: the model, the extracted comparator with the other blocks as
      - 0.352
    * - Worst offset difference, model against transistors, eight configurations at one seed
      - at most 0.3 mV
-     - 0.013, 0.0205
+     - 0.0203, 0.0161
      -
      -
      -
    * - Offset drift of the calibrated configuration from 25 C to -40 C and 125 C, reported (transistors), stretch
      - reported
-     - 0.49, 0.92
+     - 0.48, 0.9
      -
      -
      -
@@ -133,16 +133,16 @@ what was simulated: the model, the extracted comparator with the other blocks as
      -
    * - Offset through the divider in normal mode, staircase rising and falling, less the offset in calibration mode, word 00001111, referred to the rail (comparator extracted)
      - within ±0.3 mV
-     - 0.0924
-     - -0.0912
-     - -0.14
-     - 0.202
+     - 0.06
+     - -0.06
+     - -0.12
+     - 0.18
    * - Offset through the divider in normal mode, staircase rising and falling, less the offset in calibration mode, word 00001111, fast devices at 125 C and 1.08 V, referred to the rail (comparator extracted) (at temp=125 vdd=1.08)
      - within ±0.3 mV
      -
      -
      -
-     - 0.19
+     - 0.18
    * - Divider ratio sigma over 200 instances a sample, 0.3 mV at the rail (schematic)
      - at most 0.033 %
      - 0.0269, 0.0299
@@ -183,7 +183,7 @@ what was simulated: the model, the extracted comparator with the other blocks as
      - at most 0.1 mV
      -
      -
-     - 0.0363
+     - 0.0357
      -
    * - Share of outp decisions of one held word at its 50 % point with the bench noise source on, 256 decisions (comparator extracted)
      - 0.39 to 0.61
@@ -226,7 +226,7 @@ what was simulated: the model, the extracted comparator with the other blocks as
      - 0.02, 0.015
      - 0.035, 0.015
      - 0.005, 0.01
-     - 0.025, 0.02
+     - 0.02, 0.02
    * - Input-referred noise, rms, a .noise estimate, at least the dither that the calibration counts need, cold corners (extracted core)
      - at least 0.35 mV
      -

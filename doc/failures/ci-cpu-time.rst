@@ -42,7 +42,12 @@ not with CI's.
      - ``set xtrtol=7``, which undoes ngspice's lower trtol for XSPICE circuits
      - 1079
      - 629
-     - error_mv 0.3476 to 0.3368, same word, adopted
+     - error_mv 0.3476 to 0.3368, same word. At slow_cold with both samples the solver then stepped back in time behind Icarus (``time reversal ... in Icarus Shim VPI``) and the bench failed, so not adopted
+   * - trip, typ, samples 1 and 2
+     - KLU solver
+     - 1674
+     - 1551
+     - error_mv the same within 0.0005 mV. Not adopted, because KLU found a singular matrix in the paths deck at 125 C, and the trip's slow corner was not run with it
    * - trip, typ, nominal
      - ramp from 6.5 mV below 0.9 V instead of 10 mV, past the 6 mV limit, at the same 10 mV/us
      - (with the two above)
@@ -59,10 +64,10 @@ not with CI's.
      - 447 (with all the adopted levers)
      - same word and figures, but the power-up case (inp from 0 V when cal rises) is no longer run. Not adopted, so the rail stays at 0 V and reset is held 80 cycles while calibrating
    * - trip, typ, samples 1 and 2
-     - the adopted levers together
-     - 1052 (CI, d2fee5f)
-     - 885
-     - error_mv -0.533 and +1.11 to -0.606 and +1.156 mV, power_uw 217.1 and 221.1 to 217.0 and 219.9, same words 226 and 141
+     - the adopted levers together (1 ns largest step, ramp from 6.5 mV below)
+     - about 2160 (twice the nominal run)
+     - 1674
+     - error_mv -0.533 and +1.11 to -0.519 and +1.099 mV, power_uw 217.1 and 221.1 to 219.1 and 222.8, same words 226 and 141
    * - word_change, slow_cold
      - word change at 200 ns instead of 400 ns
      - 157
@@ -128,6 +133,11 @@ not with CI's.
      - 48.8
      - 45.9
      - same figures, adopted
+   * - paths, typ and the 125 C crossing
+     - KLU solver
+     - 
+     - 
+     - singular matrix at 125 C, 1.08 V, not adopted
    * - agree, paths
      - largest step 200 ps instead of the 20 ps print step
      - 537 (trial)
@@ -169,3 +179,22 @@ least one, never more than a pass has runs. That is one worker on 2 cores and tw
 keeps every core busy with other bench runs (see "Sign-off run time doubled by nested ngspice workers").
 The figures do not depend on the count or on the order in which runs finish
 (``tests/test_agree_workers.py``).
+
+Result of the first attempt
+---------------------------
+
+The clean-clone CI run at ad4a5ab, with every adopted lever, took 377.1 CPU-minutes and 3282 s on 8 cores
+(datasheet, section "Run time"), so the line of 200 CPU-minutes is missed. Its figures are those of the
+sign-off run at 798719b within the changes listed above. The machine of that run is slower than the one
+of the run at d2fee5f: the earlier trip deck took 1079 CPU-seconds at typical on it, where that CI run
+gave about 526 s a run, and eight copies of the delay deck at once took 9.7 CPU-seconds each against 7 to
+9 s for one alone, so the load itself adds little. On one machine the levers cut the trip bench to
+about 0.8, the model bench to about 0.55 and the agree and paths benches to about 0.64 of their CPU time.
+
+The trip bench is now the largest part, 8251 of 22478 sampled CPU-seconds. ngspice holds trtol at 1 in
+a circuit with d_cosim, and Icarus cannot follow a rejected step, so the trip's step count is set by the
+logic co-simulation rather than by the circuit. The next levers are in the trip's cycles: the rail raised
+while the channel calibrates, so that only the select's 25 mV kick at the end of calibration has to
+settle before the ramp (about 200 of its 730 cycles), and the reset hold at each corner's own source
+time constant rather than at slow's. After them come the paths bench's settling, which is ten source
+time constants for every staircase, and the latch-stage probe's share of the model bench.

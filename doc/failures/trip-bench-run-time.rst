@@ -22,6 +22,8 @@ A time step too small stopped the extracted comparator at slow_cold during reset
 rshunt=1e12, which the same trial ran through.
 
 The trial above missed the real cause. ngspice lowers trtol from 7 to 1 in a circuit with XSPICE
-devices, which d_cosim and its bridges are, and that shortened every step. The deck now sets it back,
-allows a 1 ns largest step and starts the ramp 6.5 mV below 0.9 V, which takes a run to about half of
-its CPU time with the same calibrated words (failure note "CI time on two cores").
+devices, which d_cosim and its bridges are, and that shortens every step. Setting it back to 7 took a run
+to about 40 % of its CPU time at typical, but at slow_cold the solver then rejected steps that Icarus had
+already taken (``time reversal ... in Icarus Shim VPI``), so trtol stays at 1. The deck allows a 1 ns
+largest step and starts the ramp 6.5 mV below 0.9 V, which takes a run to about 0.8 of its CPU time with
+the same calibrated words (failure note "CI time on two cores").

@@ -25,23 +25,22 @@ outp is high when inp is above inn, which is when the rail is above its trip poi
 The comparator core (dt_comparator: the eight units with their gate resistors and switches, the tail and
 the precharge) is drawn by `layout/dt_comparator.py`, passes the kit's DRC and LVS, and every bench that
 uses it simulates its extracted netlist (capacitance only). The other blocks are schematics with
-estimated wire loads. The figures below are from the sign-off run at commit 798719b (`signoff run
-signoff/dapple_trip.toml`, the four corners, two mismatch samples where a row draws mismatch), whose
-netlists the later commits leave as they are. The datasheet (`doc/datasheet.rst`) has every row by
+estimated wire loads. The figures below are from the clean-clone CI run at commit ad4a5ab (`.ci/run`,
+the four corners, two mismatch samples where a row draws mismatch). The datasheet (`doc/datasheet.rst`) has every row by
 corner.
 
 | Figure | Specification | Result | Source |
 |---|---|---|---|
-| Residual offset sigma after calibration, 200 instances, COUNT = 64 | at most 1 mV | 0.18 to 0.88 mV in seven of eight corner-samples; fast, sample 2: 1.03 mV (open) | model, parameters from the extracted core |
+| Residual offset sigma after calibration, 200 instances, COUNT = 64 | at most 1 mV | 0.18 to 0.88 mV in seven of eight corner-samples; fast, sample 2: 1.031 mV (open) | model, parameters from the extracted core |
 | Share of 200 batches of 200 instances over 1 mV, at the measured sigmas | at most 0.05 (own row) | 0.005 to 0.035 | model |
-| Offset sigma before calibration | reported | 5.33 to 5.87 mV | model |
-| Rail trip-point error after calibration, typical, samples 1 and 2 | within 4.5 mV | -0.53, +1.11 mV | transistors, core extracted |
-| Rail trip-point error, every corner, two samples each | within 6 mV | -1.08 to +1.25 mV in all eight runs, every run resolved | transistors, core extracted |
+| Offset sigma before calibration | reported | 5.31 to 5.87 mV | model |
+| Rail trip-point error after calibration, typical, samples 1 and 2 | within 4.5 mV | -0.52, +1.10 mV | transistors, core extracted |
+| Rail trip-point error, every corner, two samples each | within 6 mV | -1.07 to +1.24 mV in all eight runs, every run resolved | transistors, core extracted |
 | Delay from the clock edge to the SR latch output at 1 mV | at most 1000 ps | 462 ps (fast) to 986 ps (slow_cold) | extracted core |
 | Input-referred noise, a .noise estimate | at most 1.2 mV rms | 0.35 mV (fast) to 0.46 mV (slow) | extracted core, estimate |
-| Power at 250 MHz after calibration, typical | at most 300 uW | 217.1, 221.1 uW | transistors, core extracted |
-| Offsets of eight held-out words, model against transistors | within 0.3 mV | 0.013, 0.021 mV | SystemVerilog model against the extracted core |
-| Offset drift of the calibrated word, 25 C to -40 C and 125 C | reported | 0.49, 0.92 mV | extracted core |
+| Power at 250 MHz after calibration, typical | at most 300 uW | 219.1, 222.8 uW | transistors, core extracted |
+| Offsets of eight held-out words, model against transistors | within 0.3 mV | 0.020, 0.016 mV | SystemVerilog model against the extracted core |
+| Offset drift of the calibrated word, 25 C to -40 C and 125 C | reported | 0.48, 0.90 mV | extracted core |
 | Calibration time | at most 25 us | 17.94 us | logic bench around the model |
 | Logic bench failures, unknown outputs after reset | none | 0, 0 | Icarus |
 | Setup and hold slack of the routed logic, slow and fast, 5 % derate | not negative | +0.083 ns, +0.121 ns | OpenROAD flow, routed with no violation |
