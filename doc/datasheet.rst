@@ -488,12 +488,12 @@ Metal1 against 0.22 um).
 Run time
 --------
 
-CPU seconds of each bench's runs in the clean-clone CI run of ``.ci/run`` at ad4a5ab, as CI prints them
+CPU minutes of each bench's runs in the clean-clone CI run of ``.ci/run`` at ad4a5ab, as CI prints them
 (``benches/cpu_times.py``, which samples ``/proc`` every 0.5 s and files each process by its run folder).
-The whole run took 377.1 CPU-minutes and 3282 s on 8 cores, against 200 CPU-minutes, so that a 2-core
-machine finishes within CI's 120 minutes. That is open in ``signoff/pending``. The samples miss 150 s of
-the shell's own total (processes shorter than a sample and the last interval of each). The longest
-run is a wall time and includes the time it waited for a core.
+The whole run took 377.1 CPU-minutes and 3282 s on 8 cores, against the 200 CPU-minutes that let a
+2-core machine finish within CI's 120 minutes. That is open in ``signoff/pending``. The samples miss 2.5
+CPU-minutes of the shell's own total (processes shorter than a sample and the last interval of each).
+The longest run is a wall time and includes the time it waited for a core.
 
 The machine of this run is slower than the one of the earlier runs: the earlier trip deck took 1079
 CPU-seconds here at typical, where the CI run at d2fee5f gave about 526 s a run. Measured on the same
@@ -505,45 +505,45 @@ agree and paths benches about 0.64 (failure note "CI time on two cores").
 
    * - Bench
      - Runs
-     - CPU (s)
+     - CPU (min)
      - Longest run (s)
    * - trip
      - 8
-     - 8251
+     - 137.5
      - 1168
    * - model (the ninth run on nominal models, for latch_offset_nominal)
      - 9
-     - 5310
+     - 88.5
      - 700
    * - paths
      - 5
-     - 4514
+     - 75.2
      - 1057
    * - agree
      - 2
-     - 2759
+     - 46.0
      - 1111
    * - dither
      - 1
-     - 684
+     - 11.4
      - 545
    * - fault latch_dummy_width (model bench on nominal models)
      - 2
-     - 205
+     - 3.4
      - 207
    * - flow
      - 1
-     - 159
+     - 2.6
      - 282
    * - word_change, at slow_cold and at the two crossings
      - 3
-     - 246
+     - 4.1
      - 175
    * - noise, divider, delay, divider_mc, logic, switch, integration, the other two faults
      - 28
-     - 211
+     - 3.5
      - 23
    * - DRC, LVS and extraction, signoff itself, project tests
      -
-     - 140
+     - 2.3
      -

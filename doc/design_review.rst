@@ -214,7 +214,7 @@ figures. A case marked open is listed in ``signoff/pending``.
      - CI took 269 CPU-minutes, so a 2-core machine would need at least 135 minutes against CI's 120.
      - serious
      - Shorter benches with every row, corner, sample and fault kept: see the failure note "CI time on two cores". Benches that start their own ngspice workers size them from the cores present.
-     - ``.ci/run`` prints the whole run's CPU minutes and the CPU seconds of every bench, sampled from ``/proc`` (``benches/cpu_times.py``, ``tests/test_cpu_times.py``). The datasheet's run-time table is in CPU seconds. ``tests/test_agree_workers.py`` checks that two worker counts give the same figures. Open: the clean-clone CI run at ad4a5ab took 377.1 CPU-minutes on a slower machine, the first of three recorded attempts (``ci_cpu_minutes`` in ``signoff/pending``).
+     - ``.ci/run`` prints the whole run's CPU minutes and the CPU seconds of every bench, sampled from ``/proc`` (``benches/cpu_times.py``, ``tests/test_cpu_times.py``). The datasheet's run-time table is in CPU minutes. ``tests/test_agree_workers.py`` checks that two worker counts give the same figures. Open: the clean-clone CI run at ad4a5ab took 377.1 CPU-minutes on a slower machine, the first of three recorded attempts (``ci_cpu_minutes`` in ``signoff/pending``).
    * - E4
      - Every residual over 0.3 mV is one or two unresolved instances that keep their starting word.
      - moderate
