@@ -49,7 +49,7 @@ Pins
      - 0.6 V reference
    * - clk
      - in
-     - 250 MHz clock, decision on the rising edge
+     - 250 MHz clock, decision on the rising edge. The delay figures hold for a 50 ps edge through 200 Ohm, and a slower edge adds delay (see "Delay")
    * - rst_n
      - in
      - reset of the calibration logic, active low, asynchronous assertion
@@ -362,6 +362,12 @@ slow_cold. At 1 mV the delay is 643 ps at typ, 970 ps at slow, 986 ps at slow_co
 (extracted core), and 642 ps at fast, 125 C and 1.08 V. The slow corners are within 2 to 3 % of the
 1 ns row, because the unit gates behind their resistors slow the integration (failure note "Unit gate
 dither against the slow_cold delay"). The plot shows sample 1 at each corner with the fitted law.
+
+Every delay figure is for clk driven from a 50 ps edge through 200 Ohm, as on every bench that drives
+clk. A slower edge at clk adds delay, because the first inverter of dt_clock_buffer switches later, and the
+slow corners have little margin to give. With a kit sg13g2_buf_2 driving clk, the delay at 1 mV misses
+the 1 ns row at slow and slow_cold, and with a kit sg13g2_buf_4 it misses at slow_cold. No bench of the
+project drives clk from a kit cell, so the clock driver must be checked in the system that uses the IP.
 
 Calibration
 -----------

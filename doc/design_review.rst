@@ -5,6 +5,7 @@ The plan was reviewed once before design work, by reviewers who had only the
 specification and the plan. Findings R1 to R12 come from that review. S1 and S2
 come from a second reading of the plan. W1 and W2 were found while the first
 channel was simulated and are kept here because they change the architecture.
+W3 was found when the whole channel was simulated with kit buffers driving clk.
 C1 to C6 come from the review of the first channel, which read its netlists,
 benches and pending list and the logs of one clean-clone CI run. M1 to M4 were
 found when the model bench, the logic bench and the flow first ran. D1 to D9
@@ -105,6 +106,11 @@ figures. A case marked open is listed in ``signoff/pending``.
      - serious
      - Gate switches doubled to 1 um and 2 um.
      - Gate switches are now 4 um and 4.8 um with balanced channel charge. Open with the latch-stage offset sigma (see C1).
+   * - W3
+     - The delay at 1 mV meets 1 ns at the slow corners only with a fast clk edge.
+     - moderate
+     - Datasheet and README state the benches' clk edge and the kit drivers that fail.
+     - No bench drives clk from a kit cell.
    * - C1
      - The latch stage's offset, about 6 mV referred to the input, lay outside the words' reach. The first stage's gain at commit was about 2.5.
      - serious

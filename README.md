@@ -36,7 +36,7 @@ corner.
 | Offset sigma before calibration | reported | 5.31 to 5.87 mV | model |
 | Rail trip-point error after calibration, typical, samples 1 and 2 | within 4.5 mV | -0.52, +1.10 mV | transistors, core extracted |
 | Rail trip-point error, every corner, two samples each | within 6 mV | -1.07 to +1.24 mV in all eight runs, every run resolved | transistors, core extracted |
-| Delay from the clock edge to the SR latch output at 1 mV | at most 1000 ps | 462 ps (fast) to 986 ps (slow_cold) | extracted core |
+| Delay from the clock edge to the SR latch output at 1 mV, clk from a 50 ps edge through 200 Ohm | at most 1000 ps | 462 ps (fast) to 986 ps (slow_cold). A slower clk edge adds delay, and a kit sg13g2_buf_2 driving clk misses the row at slow and slow_cold, a sg13g2_buf_4 at slow_cold | extracted core |
 | Input-referred noise, a .noise estimate | at most 1.2 mV rms | 0.35 mV (fast) to 0.46 mV (slow) | extracted core, estimate |
 | Power at 250 MHz after calibration, typical | at most 300 uW | 219.1, 222.8 uW | transistors, core extracted |
 | Offsets of eight held-out words, model against transistors | within 0.3 mV | 0.020, 0.016 mV | SystemVerilog model against the extracted core |
